@@ -1,0 +1,32 @@
+* inphase.sp   Rusqa with the RF coupler and two LO sources
+
+* ------------------------------------------------------------------------------
+* Conditions
+* ------------------------------------------------------------------------------
+* Two LO sources drive lo0 and lo90 directly, each 0 dBm from 100 ohm
+* differential. The upper LO lags the lower one by lo_phase degrees. The run
+* is made at 90 degrees and again at 0 degrees.
+
+.param vdd=3.3 vlo=1.3
+.param flo=78g fif=0.2g frf={2*flo+fif}
+.param rf_loss_db=3.0
+.param rf_emf={8.94m*pwr(10, rf_loss_db/20)}
+.param lo_emf=0.894
+.param lo_phase=90
+
+.include twolo.inc
+
+.tran 0.1p 8n 0 0.1p
+.options method=gear
+.save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
+
+.control
+run
+wrdata quadrature.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n)
+alterparam lo_phase=0
+reset
+run
+wrdata inphase.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n)
+.endc
+
+.end

@@ -1,0 +1,14 @@
+* ------------------------------------------------------------------------------
+* rfmatch.sp   Lumped L match of one transconductor input
+* ------------------------------------------------------------------------------
+* Matches about 25 - j41 ohm a side to 50 ohm at 156.2 GHz. Kept outside the
+* drawn core, like the couplers.
+
+.subckt rfmatch in_p in_n out_p out_n gnd lser=64p cw=3.65e-6
+
+xcp    in_p  gnd   cap_cmim w={cw} l={cw}                  $ shunt arm, about 20 fF
+xcn    in_n  gnd   cap_cmim w={cw} l={cw}
+xlp    in_p  out_p ind l={lser} f0=156.2e9                 $ series arm, Q = 15
+xln    in_n  out_n ind l={lser} f0=156.2e9
+
+.ends rfmatch

@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# measure.py   One-period phasors and mixer figures
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+IF_HZ = 200e6
+RF_PEAK_V = 4.47e-3          # -40 dBm available in 100 ohm differential, matched
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform input
+# ------------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Rows of a wrdata file as arrays of time and values; count is the number of traces."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read waveform data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise MeasureError(f"{path}: expected {2 * count} columns and rows of data, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: waveform holds NaN or infinite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def phasor(time, value, freq, stop, periods=1):
+    """Complex amplitude at freq from an exact integral over whole periods ending at stop.
+
+    The result is the peak amplitude with the phase of a cosine, so a trace
+    A cos(2 pi f t + p) gives A exp(j p).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("phasor needs time and value of one length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("phasor input holds NaN or infinite values")
+    if freq <= 0:
+        raise MeasureError("phasor needs a positive frequency")
+    start = stop - periods / freq
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    grid = np.linspace(start, stop, 64 * int(round(freq * (stop - start) * 1)) + 4097)
+    sample = np.interp(grid, time, value)
+    kernel = np.exp(-2j * math.pi * freq * grid)
+    return 2 * freq / periods * np.trapezoid(sample * kernel, grid)
+
+
+def average(time, value, start, stop):
+    """Mean of a trace over a window."""
+    grid = np.linspace(start, stop, 20001)
+    if start < time[0] or stop > time[-1] + 1e-15:
+        raise MeasureError("average window lies outside the run")
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+# ------------------------------------------------------------------------------
+# Mixer figures
+# ------------------------------------------------------------------------------
+
+def gain_db(if_phasor, rf_peak=RF_PEAK_V):
+    """Voltage conversion gain from the differential IF phasor and the RF reference."""
+    magnitude = abs(if_phasor)
+    if not magnitude > 0:
+        raise MeasureError("IF amplitude is zero, no gain can be read")
+    return 20 * math.log10(magnitude / rf_peak)
+
+
+def iq_errors(if_i, if_q):
+    """Gain imbalance (dB) and phase error (degrees) as positive magnitudes.
+
+    The phase error is how far the phase difference between I and Q lies
+    from 90 degrees, whichever of the two leads.
+    """
+    if not (abs(if_i) > 0 and abs(if_q) > 0):
+        raise MeasureError("an IF channel has zero amplitude")
+    imbalance = abs(20 * math.log10(abs(if_i) / abs(if_q)))
+    difference = math.degrees(np.angle(if_i / if_q))
+    error = abs(abs(difference) - 90)
+    return imbalance, error
+
+
+def rejection_db(quadrature, inphase):
+    """In-phase rejection of the worse channel from pairs of IF phasors.
+
+    quadrature and inphase are (I, Q) phasors from the quadrature-LO and the
+    in-phase-LO runs; the smaller of the two channel ratios is returned.
+    """
+    values = []
+    for good, bad in zip(quadrature, inphase):
+        if not abs(good) > 0:
+            raise MeasureError("quadrature-LO IF amplitude is zero")
+        if not abs(bad) > 0:
+            bad = abs(good) * 1e-6
+        values.append(20 * math.log10(abs(good) / abs(bad)))
+    if len(values) != 2:
+        raise MeasureError("rejection needs the I and the Q channel")
+    return min(values)
+
+
+def worst_magnitude(values):
+    """Largest magnitude of a list, with at least one finite entry."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("worst of an empty or non-finite list")
+    return max(abs(value) for value in values)

@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# post.py   Figures of the mixer benches from their run folders
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from rusqa import measure
+from rusqa.measure import MeasureError
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_log(path):
+    """name = value pairs that ngspice printed, by name."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    values = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?=\s|$)", text):
+        values[name.lower()] = float(value)
+    return values
+
+
+def need(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise MeasureError(f"the run printed no {name}")
+    return values[name]
+
+
+def group(values, prefix):
+    """Values of the generated probes of one kind, with their count checked against probes.inc."""
+    found = [value for name, value in values.items() if re.fullmatch(rf"{prefix}_\d+", name)]
+    return found
+
+
+def probe_count(prefix):
+    deck = Path("benches/probes.inc")
+    if not deck.exists():
+        return None
+    return len(re.findall(rf"(?m)^\.meas tran {prefix}_\d+ ", deck.read_text()))
+
+
+def stress(values, expected):
+    """Highest Vce, lowest upper-quad Vcb and lowest LO-buffer Vcb over the generated probes."""
+    figures = {}
+    for prefix, name, pick in (("vce", "vce_max_v", max), ("vcbu", "vcb_min_v", min), ("vcbl", "lobuf_vcb_min_v", min)):
+        found = group(values, prefix)
+        if expected.get(prefix) is not None and len(found) != expected[prefix]:
+            raise MeasureError(f"{len(found)} of {expected[prefix]} {prefix} probes were printed")
+        if not found:
+            raise MeasureError(f"no {prefix} probe was printed")
+        figures[name] = pick(found)
+    return figures
+
+
+def mixer(folder, rf_peak=measure.RF_PEAK_V, stop=8e-9):
+    values = read_log(Path(folder, "run.log"))
+    time, (if_i, if_q, lo_lower, lo_upper) = measure.read_columns(Path(folder, "mixer.txt"), 4)
+    phasor_i = measure.phasor(time, if_i, measure.IF_HZ, stop)
+    phasor_q = measure.phasor(time, if_q, measure.IF_HZ, stop)
+    imbalance, phase_error = measure.iq_errors(phasor_i, phasor_q)
+    power = -(need(values, "idd") * need(values, "vdd_v") + need(values, "ilo") * need(values, "vlo_v")) * 1e3
+    drops = [need(values, name) for name in ("dropip", "dropin", "dropqp", "dropqn")]
+    lo_hz = measure.IF_HZ * 390
+    figures = {
+        "cg_i_db": measure.gain_db(phasor_i, rf_peak),
+        "cg_q_db": measure.gain_db(phasor_q, rf_peak),
+        "gain_imbalance_db": imbalance,
+        "phase_error_deg": phase_error,
+        "power_mw": power,
+        "load_drop_min_v": min(drops),
+        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=39)) / 2,
+        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=39)) / 2,
+    }
+    expected = {prefix: probe_count(prefix) for prefix in ("vce", "vcbu", "vcbl")}
+    figures |= stress(values, expected)
+    return figures
+
+
+def inphase(folder, stop=8e-9):
+    phasors = {}
+    for run in ("quadrature", "inphase"):
+        time, traces = measure.read_columns(Path(folder, f"{run}.txt"), 2)
+        phasors[run] = [measure.phasor(time, trace, measure.IF_HZ, stop) for trace in traces]
+    return {
+        "rejection_db": measure.rejection_db(phasors["quadrature"], phasors["inphase"]),
+        "cg_i_db": measure.gain_db(phasors["quadrature"][0]),
+        "cg_q_db": measure.gain_db(phasors["quadrature"][1]),
+    }
+
+
+def phase(folder, stop=8e-9):
+    time, traces = measure.read_columns(Path(folder, "phase.txt"), 2)
+    gains = [measure.gain_db(measure.phasor(time, trace, measure.IF_HZ, stop)) for trace in traces]
+    return {"cg_i_db": gains[0], "cg_q_db": gains[1]}
+
+
+def offset(folder):
+    values = read_log(Path(folder, "run.log"))
+    return {"vos_mv": 1e3 * measure.worst_magnitude([need(values, "vos_i"), need(values, "vos_q")])}
+
+
+KINDS = {"mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    kind = argv[1] if len(argv) > 1 else ""
+    try:
+        if kind not in KINDS:
+            raise MeasureError(f"unknown bench kind '{kind}'")
+        figures = KINDS[kind](folder)
+    except MeasureError as error:
+        print(f"post {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------------------
+# test_measure.py   Known answers for the mixer measurements
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from rusqa import measure
+from rusqa.measure import MeasureError
+
+IF = measure.IF_HZ
+
+
+def trace(amplitude, degrees, stop=8e-9, step=0.37e-12, extra=0.0):
+    time = np.arange(0, stop + step / 2, step)
+    time = np.unique(np.concatenate([time, [stop]]))
+    value = amplitude * np.cos(2 * math.pi * IF * time + math.radians(degrees))
+    value += extra * np.cos(2 * math.pi * 3 * IF * time) + 0.5
+    return time, value
+
+
+# ------------------------------------------------------------------------------
+# Phasor
+# ------------------------------------------------------------------------------
+
+def test_phasor_amplitude_and_phase():
+    time, value = trace(3e-3, 40, extra=1e-3)
+    result = measure.phasor(time, value, IF, 8e-9)
+    assert abs(result) == pytest.approx(3e-3, rel=1e-3)
+    assert math.degrees(np.angle(result)) == pytest.approx(40, abs=0.1)
+
+
+def test_phasor_sign_of_phase():
+    time, value = trace(1e-3, -70)
+    assert math.degrees(np.angle(measure.phasor(time, value, IF, 8e-9))) == pytest.approx(-70, abs=0.1)
+
+
+def test_phasor_window_outside_run_fails():
+    time, value = trace(1e-3, 0, stop=4e-9)
+    with pytest.raises(MeasureError):
+        measure.phasor(time, value, IF, 8e-9)
+
+
+def test_phasor_nan_fails():
+    time, value = trace(1e-3, 0)
+    value[10] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.phasor(time, value, IF, 8e-9)
+
+
+# ------------------------------------------------------------------------------
+# Gain, I/Q errors, rejection
+# ------------------------------------------------------------------------------
+
+def test_gain_known_answer():
+    assert measure.gain_db(2 * measure.RF_PEAK_V) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.gain_db(0.5 * measure.RF_PEAK_V) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_gain_zero_fails():
+    with pytest.raises(MeasureError):
+        measure.gain_db(0)
+
+
+def test_iq_errors_both_orders():
+    i = 1.2 * np.exp(1j * math.radians(10))
+    q = 1.0 * np.exp(1j * math.radians(10 - 93))
+    for first, second in ((i, q), (q, i)):
+        imbalance, error = measure.iq_errors(first, second)
+        assert imbalance == pytest.approx(20 * math.log10(1.2), abs=1e-6)
+        assert error == pytest.approx(3, abs=1e-6)
+
+
+def test_iq_error_under_90():
+    imbalance, error = measure.iq_errors(1.0, 1.0 * np.exp(-1j * math.radians(86)))
+    assert imbalance == pytest.approx(0, abs=1e-9)
+    assert error == pytest.approx(4, abs=1e-6)
+
+
+def test_rejection_picks_worse_channel_in_both_orders():
+    quadrature = (1.0, 1.0)
+    assert measure.rejection_db(quadrature, (0.1, 0.01)) == pytest.approx(20, abs=1e-6)
+    assert measure.rejection_db(quadrature, (0.01, 0.1)) == pytest.approx(20, abs=1e-6)
+
+
+def test_rejection_needs_two_channels():
+    with pytest.raises(MeasureError):
+        measure.rejection_db((1.0,), (0.1,))
+
+
+def test_worst_magnitude_both_orders():
+    assert measure.worst_magnitude([-7.0, 3.0]) == 7.0
+    assert measure.worst_magnitude([3.0, -7.0]) == 7.0
+    with pytest.raises(MeasureError):
+        measure.worst_magnitude([])
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1 0 2\n1e-12 x 1e-12 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "missing.txt", 1)

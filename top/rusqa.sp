@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* rusqa.sp   Rusqa mixer, blocks wired to the IP ports
+* ------------------------------------------------------------------------------
+
+.include ../cells/rusqa_ref.sp
+.include ../cells/rusqa_core.sp
+.include ../cells/rusqa_lobuf.sp
+.include ../cells/rusqa_ifbuf.sp
+.include ../models/ind.sp
+.include ../models/rfmatch.sp
+
+.subckt rusqa vdd vlo gnd rfi_p rfi_n rfq_p rfq_n lo0_p lo0_n lo90_p lo90_n
++ ifi_p ifi_n ifq_p ifq_n lotrim0 lotrim1
+
+* bias
+xref   vdd gnd igm_i igm_q ilo_l ilo_u ief_i ief_q vbl vbu lotrim0 lotrim1
++      rusqa_ref
+
+* RF matches
+xmi    rfi_p rfi_n gmi_p gmi_n gnd rfmatch
+xmq    rfq_p rfq_n gmq_p gmq_n gnd rfmatch
+
+* LO buffers, tuned apart for the upper quad's delay
+xlol   vlo gnd lo0_p  lo0_n  lol_p lol_n ilo_l vbl rusqa_lobuf
+xlou   vlo gnd lo90_p lo90_n lou_p lou_n ilo_u vbu rusqa_lobuf
+
+* core
+xcore  vdd gnd gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
++      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n rusqa_core
+
+* IF followers
+xifi   vdd gnd ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
+xifq   vdd gnd ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf
+
+.ends rusqa
