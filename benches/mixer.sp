@@ -9,7 +9,7 @@
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
-.param rf_loss_db=3.0 lo_loss_db=3.0
+.param rf_loss_db=4.43 lo_loss_db=4.43
 .param rf_emf={8.94m*pwr(10, rf_loss_db/20)}
 .param lo_emf={0.894*pwr(10, lo_loss_db/20)}
 

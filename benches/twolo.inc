@@ -1,5 +1,8 @@
 * twolo.inc   Mixer with the RF coupler and two LO sources
 
+* The LO sources reach the buffers through 1 pF DC blocks, as they do
+* through the LO coupler.
+
 vdd    vdd 0 {vdd}
 vlo    vlo 0 {vlo}
 
@@ -10,12 +13,16 @@ rrfn   rfs_n rf_n 50
 
 vl0p   l0s_p 0 sin(0 {lo_emf/2} {flo} 0 0 0)
 vl0n   l0s_n 0 sin(0 {lo_emf/2} {flo} 0 0 180)
-rl0p   l0s_p lo0_p 50
-rl0n   l0s_n lo0_n 50
+rl0p   l0s_p l0b_p 50
+rl0n   l0s_n l0b_n 50
+xc0p   l0b_p lo0_p cap_cmim w=26e-6 l=26e-6
+xc0n   l0b_n lo0_n cap_cmim w=26e-6 l=26e-6
 vl9p   l9s_p 0 sin(0 {lo_emf/2} {flo} 0 0 {-lo_phase})
 vl9n   l9s_n 0 sin(0 {lo_emf/2} {flo} 0 0 {180-lo_phase})
-rl9p   l9s_p lo90_p 50
-rl9n   l9s_n lo90_n 50
+rl9p   l9s_p l9b_p 50
+rl9n   l9s_n l9b_n 50
+xc9p   l9b_p lo90_p cap_cmim w=26e-6 l=26e-6
+xc9n   l9b_n lo90_n cap_cmim w=26e-6 l=26e-6
 
 .include ../top/rusqa.sp
 .include ../models/coupler90.sp

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["cells/*.sp", "top/*.sp", "models/*.sp"]
+CELLS = ("rusqa_ref", "rusqa_core", "rusqa_lobuf", "rusqa_ifbuf")
 
 
 class NetlistError(ValueError):
@@ -67,7 +68,7 @@ def hbts(subcircuits, top, prefix):
             if child == "npn13g2":
                 found.append((here, cell, net(nodes[0]), net(nodes[1]), net(nodes[2])))
             elif child in subcircuits:
-                walk(child, here, [net(node) for node in nodes], child if child.startswith("rusqa_") else cell)
+                walk(child, here, [net(node) for node in nodes], child if child in CELLS else cell)
 
     ports, _ = subcircuits[top]
     walk(top, prefix, [f"{port}" for port in ports], top)

@@ -16,9 +16,11 @@ def probe_lines(devices, window=WINDOW):
     saves, measures, seen = set(), [], {}
     for path, cell, collector, base, emitter in devices:
         pairs = [("vce", collector, emitter, "max")]
-        if ".xqu" in path and cell == "rusqa_core":
+        if collector == base:
+            pass
+        elif ".xqu" in path and cell == "rusqa_core":
             pairs.append(("vcbu", collector, base, "min"))
-        if cell == "rusqa_lobuf":
+        elif cell == "rusqa_lobuf":
             pairs.append(("vcbl", collector, base, "min"))
         for kind, plus, minus, how in pairs:
             key = (kind, plus, minus)

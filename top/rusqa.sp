@@ -2,11 +2,6 @@
 * rusqa.sp   Rusqa mixer, blocks wired to the IP ports
 * ------------------------------------------------------------------------------
 
-.include ../cells/rusqa_ref.sp
-.include ../cells/rusqa_core.sp
-.include ../cells/rusqa_lobuf.sp
-.include ../cells/rusqa_ifbuf.sp
-.include ../models/ind.sp
 .include ../models/rfmatch.sp
 
 .subckt rusqa vdd vlo gnd rfi_p rfi_n rfq_p rfq_n lo0_p lo0_n lo90_p lo90_n

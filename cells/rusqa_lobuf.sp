@@ -1,0 +1,80 @@
+* ------------------------------------------------------------------------------
+* rusqa_lobuf.sp   LO buffer with step-up to the quad bases
+* ------------------------------------------------------------------------------
+
+.include ../models/ind.sp
+.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=20p
+
+* ------------------------------------------------------------------------------
+* Bias replica
+* ------------------------------------------------------------------------------
+* The pair bases sit at the replica voltage, so the tail current follows
+* ibias through the ratio of xrrep to xrtail (about 21 times ibias with
+* the LO on, the tail near 0.23 V).
+xqrep    ibias   ibias   rep     gnd     npn13G2   Nx=1
+xrrep    rep     gnd     gnd             rppd      w=1e-6      l=1.85e-6
+xcrep    ibias   gnd                     cap_cmim  w=15e-6     l=15e-6
+
+* ------------------------------------------------------------------------------
+* Input attenuator
+* ------------------------------------------------------------------------------
+* about 50 ohm per side, 0.12 V per side at the bases from 0 dBm
+xrinp    in_p    base_p  gnd             rppd      w=10e-6     l=0.55e-6
+xrinn    in_n    base_n  gnd             rppd      w=10e-6     l=0.55e-6
+xrshp    base_p  ibias   gnd             rppd      w=10e-6     l=1.3e-6
+xrshn    base_n  ibias   gnd             rppd      w=10e-6     l=1.3e-6
+
+* ------------------------------------------------------------------------------
+* Pair and tail
+* ------------------------------------------------------------------------------
+xqp1     coll_p  base_p  tail    gnd     npn13G2   Nx=1
+xqp2     coll_p  base_p  tail    gnd     npn13G2   Nx=1
+xqp3     coll_p  base_p  tail    gnd     npn13G2   Nx=1
+xqp4     coll_p  base_p  tail    gnd     npn13G2   Nx=1
+xqn1     coll_n  base_n  tail    gnd     npn13G2   Nx=1
+xqn2     coll_n  base_n  tail    gnd     npn13G2   Nx=1
+xqn3     coll_n  base_n  tail    gnd     npn13G2   Nx=1
+xqn4     coll_n  base_n  tail    gnd     npn13G2   Nx=1
+
+xrtail   tail    gnd     gnd             rppd      w=20e-6     l=1.4e-6
+* The tail is bypassed so that the emitters stay still at twice the LO.
+* Without it the ripple lowers the emitter just when a detuned tank
+* peaks the collector, which costs Vce margin at the ff corners.
+xctail   tail    gnd                     cap_cmim  w=18e-6     l=18e-6
+
+* ------------------------------------------------------------------------------
+* Collector tanks
+* ------------------------------------------------------------------------------
+xltankp  coll_p  vlo                     ind       l=22.5p
+xltankn  coll_n  vlo                     ind       l=22.5p
+
+* ------------------------------------------------------------------------------
+* Coupling, quad bias and step-up
+* ------------------------------------------------------------------------------
+xccp     coll_p  mid_p                   cap_cmim  w=23.1e-6   l=23.1e-6
+xccn     coll_n  mid_n                   cap_cmim  w=23.1e-6   l=23.1e-6
+xrbiasp  mid_p   vb      gnd             rppd      w=1e-6      l=2e-6
+xrbiasn  mid_n   vb      gnd             rppd      w=1e-6      l=2e-6
+
+* lstep sets the phase of this LO level (about -7 degrees per pH)
+xlstepp  mid_p   out_p                   ind       l={lstep}
+xlstepn  mid_n   out_n                   ind       l={lstep}
+
+* ------------------------------------------------------------------------------
+* Common-mode trap at twice the LO
+* ------------------------------------------------------------------------------
+* The switching quads draw about 5 mA per side at twice the LO, all common
+* mode. Each 20 fF cap in series with twice the centre inductor resonates
+* near 155 GHz and shorts it, while the differential LO sees only the caps.
+xctrapp  out_p   trap                    cap_cmim  w=3.65e-6   l=3.65e-6
+xctrapn  out_n   trap                    cap_cmim  w=3.65e-6   l=3.65e-6
+xltrap   trap    gnd                     ind       l=26p
+
+* ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+* estimated route to the quad bases
+cwirep   out_p   gnd                     10f
+cwiren   out_n   gnd                     10f
+
+.ends rusqa_lobuf

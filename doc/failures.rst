@@ -1,0 +1,78 @@
+======================
+Rusqa design failures
+======================
+
+1. Record
+=========
+
+Each design failure met while building the mixer is kept here with its cause
+and its fix. Figures name the run that gave them. Schematic runs at tt unless
+stated.
+
+1.1 Conversion peak at the wrong LO phase
+-----------------------------------------
+
+The first core run (ideal LO sources at the quad bases, 0.45 V a side) gave
+-13.9 dB at the 90-degree LO phase and +0.9 dB at 0 degrees, the reverse of
+the intended response. A sweep of the upper LO phase put the null near 60
+degrees and the peak near 150 degrees. Cause: the current reaching the upper
+quad lags the upper quad's own switching instant by about 60 degrees at
+78 GHz, far more than the 10 degrees planned. The cepole block run
+(``signoff sim signoff/rusqa.toml cepole --corner tt``) puts the
+common-emitter node's pole at 296 GHz, a lag of 17.7 degrees at 78 GHz and
+41 degrees at 234 GHz. The rest is the difference between the lower and
+upper switching delays, because the lower quad's emitters hang on the
+transconductor's collector. Fix: a lumped LO alignment section
+(models/loalign.sp) in the upper LO path, with the step-up inductor of each
+LO buffer as the fine trim.
+
+1.2 Quad base biases below the planned values
+---------------------------------------------
+
+The reference was asked for vbl near 1.75 V and vbu near 2.70 V at tt.
+Those values are plain 2 Vbe and cannot meet the windows at 3.135 V (vbu at
+most 2.68 V cold and 2.40 V hot with vbu about 0.95 V above vbl). Fix: the
+Vbe multipliers follow the windows, giving 1.54 V and 2.50 V at tt, and the
+core was checked at those levels.
+
+1.3 Follower offset with eight instances
+----------------------------------------
+
+Eight follower instances a side gave 1.59 mV sigma over 200 mismatch
+samples of the IF follower block alone, against a share of 1.3 mV. Cause:
+the kit's 10 % area draw also scales each instance's emitter resistance, so
+an instance moves by (Vt + I RE) x 10 %, not Vt x 10 %. Fix: twelve
+instances a side, 1.23 mV sigma.
+
+1.4 Reference current above its budget
+--------------------------------------
+
+The plan gave the reference 1.5 mA. Its outputs alone sum to 2.85 mA, and
+vdd draws about 3.8 mA at tt with the vbl and vbu generators. The power row
+keeps ample margin, so no change was made.
+
+1.5 LO buffer bias pulled down by a DC-coupled LO source
+--------------------------------------------------------
+
+The first in-phase bench drove lo0 and lo90 straight from 50-ohm sources.
+The LO buffers' attenuators then tied each ibias node to ground through
+about 56 ohm, so ibias sat at 28 mV and both buffers were off (0.18 mA from
+vlo). Cause: the buffer input has a DC path to its bias node and relies on
+the LO coupler's DC blocks. Fix: the two-source benches feed the LO through
+1 pF kit MIM blocks, as the coupler does. The IP's LO ports must be driven
+through a DC block, like its RF ports.
+
+1.6 Common-mode oscillation of the LO buffers and quads
+-------------------------------------------------------
+
+With the whole mixer assembled, the LO nets oscillated in common mode near
+78 GHz with the LO off (0.92 V peak to peak at the quad bases). The block
+fixture of the LO buffer had not shown it, because its quad emitters were
+ideal sinks. Cause: for common-mode LO each quad is an emitter follower into
+a capacitive emitter node (the lower quad's collectors for the upper quad,
+the transconductor's collector for the lower), and its input resistance is
+negative, -19 ohm a side for the upper quad at 80 GHz (small-signal run of
+the core alone). The inductive step-up network closes the loop. A resistor
+in the buffer's common-mode trap only halved the swing. Fix: base stoppers
+of 75 ohm on every quad switch (300 ohm an instance), which damp it fully.
+With 150 ohm an instance on the upper quad alone the oscillation remained.
