@@ -30,53 +30,40 @@ xrep   eg_p gnd  gnd  rppd w=20e-6 l=0.5e-6                 $ 10 ohm degeneratio
 xren   eg_n gnd  gnd  rppd w=20e-6 l=0.5e-6
 
 * lower quad, 0-degree LO
-xql1a1 ce_p bl1a  cg_p gnd npn13G2 Nx=1                     $ four instances a switch
-xql1a2 ce_p bl1a  cg_p gnd npn13G2 Nx=1
-xql1a3 ce_p bl1a  cg_p gnd npn13G2 Nx=1
-xql1a4 ce_p bl1a  cg_p gnd npn13G2 Nx=1
-xql1b1 ce_n bl1b  cg_p gnd npn13G2 Nx=1
-xql1b2 ce_n bl1b  cg_p gnd npn13G2 Nx=1
-xql1b3 ce_n bl1b  cg_p gnd npn13G2 Nx=1
-xql1b4 ce_n bl1b  cg_p gnd npn13G2 Nx=1
-xql2a1 ce_p bl2a  cg_n gnd npn13G2 Nx=1
-xql2a2 ce_p bl2a  cg_n gnd npn13G2 Nx=1
-xql2a3 ce_p bl2a  cg_n gnd npn13G2 Nx=1
-xql2a4 ce_p bl2a  cg_n gnd npn13G2 Nx=1
-xql2b1 ce_n bl2b  cg_n gnd npn13G2 Nx=1
-xql2b2 ce_n bl2b  cg_n gnd npn13G2 Nx=1
-xql2b3 ce_n bl2b  cg_n gnd npn13G2 Nx=1
-xql2b4 ce_n bl2b  cg_n gnd npn13G2 Nx=1
+xql1a1 ce_p lol_p  cg_p gnd npn13G2 Nx=1                     $ four instances a switch
+xql1a2 ce_p lol_p  cg_p gnd npn13G2 Nx=1
+xql1a3 ce_p lol_p  cg_p gnd npn13G2 Nx=1
+xql1a4 ce_p lol_p  cg_p gnd npn13G2 Nx=1
+xql1b1 ce_n lol_n  cg_p gnd npn13G2 Nx=1
+xql1b2 ce_n lol_n  cg_p gnd npn13G2 Nx=1
+xql1b3 ce_n lol_n  cg_p gnd npn13G2 Nx=1
+xql1b4 ce_n lol_n  cg_p gnd npn13G2 Nx=1
+xql2a1 ce_p lol_n  cg_n gnd npn13G2 Nx=1
+xql2a2 ce_p lol_n  cg_n gnd npn13G2 Nx=1
+xql2a3 ce_p lol_n  cg_n gnd npn13G2 Nx=1
+xql2a4 ce_p lol_n  cg_n gnd npn13G2 Nx=1
+xql2b1 ce_n lol_p  cg_n gnd npn13G2 Nx=1
+xql2b2 ce_n lol_p  cg_n gnd npn13G2 Nx=1
+xql2b3 ce_n lol_p  cg_n gnd npn13G2 Nx=1
+xql2b4 ce_n lol_p  cg_n gnd npn13G2 Nx=1
 
 * upper quad, 90-degree LO
-xqu1a1 if_p bu1a  ce_p gnd npn13G2 Nx=1
-xqu1a2 if_p bu1a  ce_p gnd npn13G2 Nx=1
-xqu1a3 if_p bu1a  ce_p gnd npn13G2 Nx=1
-xqu1a4 if_p bu1a  ce_p gnd npn13G2 Nx=1
-xqu1b1 if_n bu1b  ce_p gnd npn13G2 Nx=1
-xqu1b2 if_n bu1b  ce_p gnd npn13G2 Nx=1
-xqu1b3 if_n bu1b  ce_p gnd npn13G2 Nx=1
-xqu1b4 if_n bu1b  ce_p gnd npn13G2 Nx=1
-xqu2a1 if_p bu2a  ce_n gnd npn13G2 Nx=1
-xqu2a2 if_p bu2a  ce_n gnd npn13G2 Nx=1
-xqu2a3 if_p bu2a  ce_n gnd npn13G2 Nx=1
-xqu2a4 if_p bu2a  ce_n gnd npn13G2 Nx=1
-xqu2b1 if_n bu2b  ce_n gnd npn13G2 Nx=1
-xqu2b2 if_n bu2b  ce_n gnd npn13G2 Nx=1
-xqu2b3 if_n bu2b  ce_n gnd npn13G2 Nx=1
-xqu2b4 if_n bu2b  ce_n gnd npn13G2 Nx=1
-
-* base stoppers, 75 ohm a switch (300 ohm an instance)
-* The quads are emitter followers into capacitive emitter nodes for common-mode
-* LO, which gives a negative input resistance near 80 GHz. Without the stoppers
-* the LO buffers and quads oscillate in common mode.
-xrbl1a   lol_p bl1a  gnd  rppd w=4e-6  l=0.88e-6
-xrbl1b   lol_n bl1b  gnd  rppd w=4e-6  l=0.88e-6
-xrbl2a   lol_n bl2a  gnd  rppd w=4e-6  l=0.88e-6
-xrbl2b   lol_p bl2b  gnd  rppd w=4e-6  l=0.88e-6
-xrbu1a   lou_p bu1a  gnd  rppd w=4e-6  l=0.88e-6
-xrbu1b   lou_n bu1b  gnd  rppd w=4e-6  l=0.88e-6
-xrbu2a   lou_n bu2a  gnd  rppd w=4e-6  l=0.88e-6
-xrbu2b   lou_p bu2b  gnd  rppd w=4e-6  l=0.88e-6
+xqu1a1 if_p lou_p  ce_p gnd npn13G2 Nx=1
+xqu1a2 if_p lou_p  ce_p gnd npn13G2 Nx=1
+xqu1a3 if_p lou_p  ce_p gnd npn13G2 Nx=1
+xqu1a4 if_p lou_p  ce_p gnd npn13G2 Nx=1
+xqu1b1 if_n lou_n  ce_p gnd npn13G2 Nx=1
+xqu1b2 if_n lou_n  ce_p gnd npn13G2 Nx=1
+xqu1b3 if_n lou_n  ce_p gnd npn13G2 Nx=1
+xqu1b4 if_n lou_n  ce_p gnd npn13G2 Nx=1
+xqu2a1 if_p lou_n  ce_n gnd npn13G2 Nx=1
+xqu2a2 if_p lou_n  ce_n gnd npn13G2 Nx=1
+xqu2a3 if_p lou_n  ce_n gnd npn13G2 Nx=1
+xqu2a4 if_p lou_n  ce_n gnd npn13G2 Nx=1
+xqu2b1 if_n lou_p  ce_n gnd npn13G2 Nx=1
+xqu2b2 if_n lou_p  ce_n gnd npn13G2 Nx=1
+xqu2b3 if_n lou_p  ce_n gnd npn13G2 Nx=1
+xqu2b4 if_n lou_p  ce_n gnd npn13G2 Nx=1
 
 * loads and IF filter
 xrlp   vdd if_p gnd rppd w=8e-6 l=6.0e-6                    $ 204 ohm, 48 um^2 for offset

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../models/ind.sp
-.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=20p
+.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=24p
 
 * ------------------------------------------------------------------------------
 * Bias replica
@@ -49,16 +49,28 @@ xltankp  coll_p  vlo                     ind       l=22.5p
 xltankn  coll_n  vlo                     ind       l=22.5p
 
 * ------------------------------------------------------------------------------
-* Coupling, quad bias and step-up
+* Coupling and step-up
 * ------------------------------------------------------------------------------
 xccp     coll_p  mid_p                   cap_cmim  w=23.1e-6   l=23.1e-6
 xccn     coll_n  mid_n                   cap_cmim  w=23.1e-6   l=23.1e-6
-xrbiasp  mid_p   vb      gnd             rppd      w=1e-6      l=2e-6
-xrbiasn  mid_n   vb      gnd             rppd      w=1e-6      l=2e-6
 
 * lstep sets the phase of this LO level (about -7 degrees per pH)
 xlstepp  mid_p   out_p                   ind       l={lstep}
 xlstepn  mid_n   out_n                   ind       l={lstep}
+
+* ------------------------------------------------------------------------------
+* Quad bias and common-mode damping
+* ------------------------------------------------------------------------------
+* A centre-tapped shunt inductor resonates the quad bases for the LO and
+* feeds them vb. Its centre is damped to ground by a series RC tuned to
+* 78 GHz, because for common-mode LO the quads are emitter followers into
+* capacitive emitter nodes, with a negative input resistance that makes the
+* buffer and quads oscillate when left undamped.
+xlctp    out_p   ctr                     ind       l=200p
+xlctn    out_n   ctr                     ind       l=200p
+xrfeed   ctr     vb      gnd             rppd      w=1e-6      l=0.88e-6
+xrdamp   ctr     damp    gnd             rppd      w=10e-6     l=0.5e-6
+xcdamp   damp    gnd                     cap_cmim  w=5.2e-6    l=5.2e-6
 
 * ------------------------------------------------------------------------------
 * Common-mode trap at twice the LO

@@ -72,7 +72,15 @@ ideal sinks. Cause: for common-mode LO each quad is an emitter follower into
 a capacitive emitter node (the lower quad's collectors for the upper quad,
 the transconductor's collector for the lower), and its input resistance is
 negative, -19 ohm a side for the upper quad at 80 GHz (small-signal run of
-the core alone). The inductive step-up network closes the loop. A resistor
-in the buffer's common-mode trap only halved the swing. Fix: base stoppers
-of 75 ohm on every quad switch (300 ohm an instance), which damp it fully.
-With 150 ohm an instance on the upper quad alone the oscillation remained.
+the core alone). The inductive step-up network closes the loop.
+
+Three fixes were tried in 1.2 ns runs of the whole mixer at tt. A resistor
+in the buffer's common-mode trap only halved the swing. Base stoppers of
+300 ohm on every quad instance stopped it, but cut the LO swing at the quad
+bases to 0.15 V, and with 150 ohm on the upper quad alone it went on. The
+fix kept is in the LO buffer: the quad bias is fed through a centre-tapped
+200 pH shunt inductor whose centre is damped to ground by 20 ohm in series
+with 42 fF, resonant at 78 GHz. The differential LO sees only the shunt
+inductor, which resonates the quad bases and raised the swing to 0.40 V a
+side, and the common mode sees the damping resistor. No oscillation remains
+with the LO off.

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../models/rfmatch.sp
+.include ../models/loalign.sp
 
 .subckt rusqa vdd vlo gnd rfi_p rfi_n rfq_p rfq_n lo0_p lo0_n lo90_p lo90_n
 + ifi_p ifi_n ifq_p ifq_n lotrim0 lotrim1
@@ -15,9 +16,14 @@ xref   vdd gnd igm_i igm_q ilo_l ilo_u ief_i ief_q vbl vbu lotrim0 lotrim1
 xmi    rfi_p rfi_n gmi_p gmi_n gnd rfmatch
 xmq    rfq_p rfq_n gmq_p gmq_n gnd rfmatch
 
-* LO buffers, tuned apart for the upper quad's delay
+* LO alignment
+* The current that reaches the upper quads lags their own switching by about
+* 50 degrees at 78 GHz, so the upper LO is delayed by the same amount.
+xalign lo90_p lo90_n loa_p loa_n gnd loalign theta=50
+
+* LO buffers
 xlol   vlo gnd lo0_p  lo0_n  lol_p lol_n ilo_l vbl rusqa_lobuf
-xlou   vlo gnd lo90_p lo90_n lou_p lou_n ilo_u vbu rusqa_lobuf
+xlou   vlo gnd loa_p  loa_n  lou_p lou_n ilo_u vbu rusqa_lobuf
 
 * core
 xcore  vdd gnd gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
