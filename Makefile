@@ -33,7 +33,7 @@ probes:
 # ------------------------------------------------------------------------------
 
 test:
-	$(PYTHON) -m rusqa.probes benches/probes.inc --check
+	$(PYTHON) -m rusqa.probes benches --check
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------

@@ -34,9 +34,11 @@ pending list.
      - blocking
      - Quad switches of four Nx = 1 instances, a step-up network after each
        LO buffer, and a lumped LO alignment section in the upper LO path.
-       The pole was measured on the transistors (section 3 of the
-       datasheet) and lies well below the planned 440 GHz.
-     - inphase bench at tt; cepole block run; make phase
+       The measured pole lies at 296 GHz, not 440 GHz, and the row reaches
+       19.2 dB after three recorded attempts (doc/failures.rst, 1.7). It
+       stays pending with that figure.
+     - open: inphase bench at tt; cepole and switching block runs; make
+       phase
    * - R2
      - HBT mismatch was missing from the offset budget, so the worst of 30
        samples would exceed 10 mV.

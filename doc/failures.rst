@@ -84,3 +84,52 @@ with 42 fF, resonant at 78 GHz. The differential LO sees only the shunt
 inductor, which resonates the quad bases and raised the swing to 0.40 V a
 side, and the common mode sees the damping resistor. No oscillation remains
 with the LO off.
+
+1.7 In-phase rejection short of 20 dB
+-------------------------------------
+
+The in-phase row asks for at least 20 dB at tt. Each attempt below was run
+on the whole mixer at tt, schematic, with the phase bench
+(``signoff sim signoff/rusqa.toml phase --corner tt --at lo_phase=...``);
+the rejection is the gain at the quadrature phase over the gain at the
+aligned null.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - LO at quad bases
+     - Rejection
+   * - 1
+     - quad base stoppers of 300 ohm an instance against the common-mode
+       oscillation, no LO alignment section
+     - 0.15 V a side
+     - about 5.5 dB (peak 4.2 dB, lowest -1.2 dB over an 8-point sweep)
+   * - 2
+     - stoppers removed, centre-tapped damped bias feed in the LO buffer,
+       50-degree LO alignment section in the upper path
+     - 0.40 V a side
+     - 19.2 dB (I), 19.3 dB (Q): 6.75 dB at 90 degrees, -12.41 dB at the
+       null near -1 degree
+   * - 3
+     - as attempt 2 with the LO-buffer bias code raised to 11 (1.1 of
+       nominal), a test of more LO swing
+     - not printed by the phase bench
+     - 19.2 dB (I), 19.3 dB (Q): 6.68 dB at 90 degrees, -12.49 dB at 0
+       degrees, so more LO-buffer current does not deepen the null
+
+Analysis. With soft switching each quad multiplies by a near-sinusoid, and
+the 2 f_LO term of sin(x) sin(x - phi) does not depend on phi, so the null
+at the in-phase LO fills in. The depth rises with the swing at the
+switching junctions, which the LO buffer cannot raise much further inside
+its own Vce limit at the ff corners. The static switching curve of one quad
+(``signoff sim signoff/rusqa.toml switching --corner tt``) gives 12.1, 13.3,
+14.2 and 15.1 dB at 0.31, 0.36, 0.40 and 0.45 V, well under the plan's
+figures, because the lower switch's collector-base junction is forward
+biased at the top of the swing in this stack. The transient reaches
+19.2 dB because the upper quad sees the lower quad's current as a square
+wave. The common-emitter node is a pole at 296 GHz (cepole run), so the
+234 and 390 GHz products reach the upper quad 41 degrees and more late,
+which bounds the null's depth, as the plan's section 3.2 foresaw. The row
+stays on the pending list with its best figure, 19.2 dB.

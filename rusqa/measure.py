@@ -115,3 +115,42 @@ def worst_magnitude(values):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasureError("worst of an empty or non-finite list")
     return max(abs(value) for value in values)
+
+
+# ------------------------------------------------------------------------------
+# Static switching curve
+# ------------------------------------------------------------------------------
+
+def static_rejection_db(drive, output, amplitude, points=4096):
+    """In-phase rejection of two stacked quads that share one static curve.
+
+    drive and output are the quad's DC transfer (differential LO voltage,
+    differential output). Each quad multiplies by s(A sin wt), normalized to
+    the curve's end values, and the figure is the 2 w coefficient of the
+    quadrature product over that of the in-phase product.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.size < 3 or drive.size != output.size or not np.all(np.isfinite(output)):
+        raise MeasureError("switching curve needs matching, finite drive and output")
+    if np.any(np.diff(drive) <= 0):
+        raise MeasureError("switching curve drive must increase")
+    if not (drive[0] <= -amplitude and drive[-1] >= amplitude):
+        raise MeasureError(f"switching curve does not span +-{amplitude} V")
+    centre = np.interp(0.0, drive, output)
+    span = (output[-1] - output[0]) / 2
+    if not abs(span) > 0:
+        raise MeasureError("switching curve is flat")
+    phase = 2 * math.pi * np.arange(points) / points
+
+    def switch(shift):
+        return (np.interp(amplitude * np.sin(phase - shift), drive, output) - centre) / span
+
+    def second(product):
+        return abs(np.sum(product * np.exp(-2j * phase))) * 2 / points
+
+    quadrature = second(switch(0) * switch(math.pi / 2))
+    inphase = second(switch(0) * switch(0))
+    if not quadrature > 0:
+        raise MeasureError("the quadrature product has no 2 f component")
+    return 20 * math.log10(quadrature / max(inphase, quadrature * 1e-6))

@@ -39,10 +39,10 @@ def group(values, prefix):
 
 
 def probe_count(prefix):
-    deck = Path("benches/probes.inc")
+    deck = Path("benches/probes_ctl.inc")
     if not deck.exists():
         return None
-    return len(re.findall(rf"(?m)^\.meas tran {prefix}_\d+ ", deck.read_text()))
+    return len(re.findall(rf"(?m)^meas tran {prefix}_\d+ ", deck.read_text()))
 
 
 def stress(values, expected):
@@ -105,7 +105,12 @@ def offset(folder):
     return {"vos_mv": 1e3 * measure.worst_magnitude([need(values, "vos_i"), need(values, "vos_q")])}
 
 
-KINDS = {"mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+def switching(folder):
+    sweep, (drive, output) = measure.read_columns(Path(folder, "switching.txt"), 2)
+    return {f"rejection_{round(a * 1000)}mv_db": measure.static_rejection_db(drive, output, a) for a in (0.31, 0.36, 0.40, 0.45)}
+
+
+KINDS = {"switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):

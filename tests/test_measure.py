@@ -104,3 +104,42 @@ def test_read_columns_garbled(tmp_path):
         measure.read_columns(path, 2)
     with pytest.raises(MeasureError):
         measure.read_columns(tmp_path / "missing.txt", 1)
+
+
+# ------------------------------------------------------------------------------
+# Static switching curve
+# ------------------------------------------------------------------------------
+
+def test_static_rejection_linear_curve_is_zero_db():
+    drive = np.linspace(-1, 1, 201)
+    assert measure.static_rejection_db(drive, 3 * drive, 0.2) == pytest.approx(0, abs=1e-6)
+
+
+def test_static_rejection_hard_switch_is_deep():
+    drive = np.linspace(-1, 1, 2001)
+    output = np.tanh(drive / 0.002)
+    assert measure.static_rejection_db(drive, output, 0.5) > 40
+
+
+def test_static_rejection_known_tanh_and_sign():
+    drive = np.linspace(-1, 1, 4001)
+    output = np.tanh(drive / 0.1)
+    value = measure.static_rejection_db(drive, output, 0.4)
+    # reference: brute-force products on a finer time grid
+    time = np.linspace(0, 2 * math.pi, 200001)[:-1]
+    low = np.tanh(0.4 * np.sin(time) / 0.1)
+    quadrature = abs(np.mean(low * np.tanh(0.4 * np.sin(time - math.pi / 2) / 0.1) * np.exp(-2j * time)))
+    inphase = abs(np.mean(low * low * np.exp(-2j * time)))
+    assert value == pytest.approx(20 * math.log10(quadrature / inphase), abs=0.05)
+    assert measure.static_rejection_db(drive, -output, 0.4) == pytest.approx(value, abs=1e-9)
+    assert 5 < value < 40
+
+
+def test_static_rejection_bad_input_fails():
+    drive = np.linspace(-0.3, 0.3, 61)
+    with pytest.raises(MeasureError):
+        measure.static_rejection_db(drive, drive, 0.4)
+    with pytest.raises(MeasureError):
+        measure.static_rejection_db(drive[::-1], drive, 0.2)
+    with pytest.raises(MeasureError):
+        measure.static_rejection_db(drive, np.ones_like(drive), 0.2)

@@ -26,11 +26,17 @@ def test_flattened_names():
 
 
 def test_probe_lines_cover_every_device_once():
-    lines = probes.probe_lines(devices())
-    measures = [line for line in lines if line.startswith(".meas")]
-    assert sum(line.startswith(".meas tran vce_") for line in measures) == 3
-    assert [line for line in measures if "vcbu_" in line] == [".meas tran vcbu_0 min v(a,c) from=3n to=8n"]
-    assert ".save v(xtop.xcore.tail)" in lines
+    saves, lines = probes.probe_lines(devices())
+    measures = [line for line in lines if line.startswith("meas")]
+    assert sum(line.startswith("meas tran vce_") for line in measures) == 3
+    assert [line for line in measures if "vcbu_" in line] == ["meas tran vcbu_0 min p_vcbu_0 from=3n to=8n"]
+    assert "let p_vcbu_0 = v(a)-v(c)" in lines
+    assert ".save v(xtop.xcore.tail)" in saves
+
+
+def test_voltage_to_ground():
+    assert probes.voltage("a", "0") == "v(a)"
+    assert probes.voltage("0", "b") == "-v(b)"
 
 
 def test_unknown_top_fails():
