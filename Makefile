@@ -2,6 +2,8 @@
 # Makefile   Rusqa simulation, sign-off and tests
 # ------------------------------------------------------------------------------
 
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
 CONFIG  := signoff/rusqa.toml
 PHASES  := 0,30,60,90,120,150,180,210,240,270,300,330,360

@@ -18,11 +18,12 @@
 .options method=gear
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
 
-.meas tran vos_i avg v(ifi_p,ifi_n) from=2n to=3n
-.meas tran vos_q avg v(ifq_p,ifq_n) from=2n to=3n
-
 .control
 run
+let out_i = v(ifi_p)-v(ifi_n)
+let out_q = v(ifq_p)-v(ifq_n)
+meas tran vos_i avg out_i from=2n to=3n
+meas tran vos_q avg out_q from=2n to=3n
 .endc
 
 .end

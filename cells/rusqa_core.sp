@@ -75,7 +75,7 @@ xcm    ibias gnd cap_cmim w=10e-6 l=10e-6                   $ 150 fF, mirror nod
 * wire loads, estimated
 cw_cgp cg_p gnd 3f                                          $ estimate, removed once drawn
 cw_cgn cg_n gnd 3f                                          $ estimate
-cw_cep ce_p gnd 3f                                          $ estimate
+cw_cep ce_p gnd 3f                                          $ estimate, with the ce port route
 cw_cen ce_n gnd 3f                                          $ estimate
 cw_ifp if_p gnd 5f                                          $ estimate
 cw_ifn if_n gnd 5f                                          $ estimate

@@ -110,7 +110,17 @@ def switching(folder):
     return {f"rejection_{round(a * 1000)}mv_db": measure.static_rejection_db(drive, output, a) for a in (0.31, 0.36, 0.40, 0.45)}
 
 
-KINDS = {"switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+def settle(folder):
+    time, traces = measure.read_columns(Path(folder, "settle.txt"), 2)
+    figures = {}
+    for stop, tag in ((8e-9, "3ns"), (20e-9, "15ns")):
+        for trace, channel in zip(traces, "iq"):
+            figures[f"cg_{channel}_{tag}_db"] = measure.gain_db(measure.phasor(time, trace, measure.IF_HZ, stop))
+    figures["settle_shift_db"] = max(abs(figures[f"cg_{c}_15ns_db"] - figures[f"cg_{c}_3ns_db"]) for c in "iq")
+    return figures
+
+
+KINDS = {"settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):

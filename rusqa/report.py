@@ -41,7 +41,9 @@ def main(argv):
     text = sys.stdin.read()
     sys.stdout.write(text)
     try:
-        runs = parse(text, "mixer")
+        runs = [run for run in parse(text, "mixer") if not run[1]]
+        if len(runs) != 1:
+            raise ReportError(f"expected one mixer run at the corner's own conditions, found {len(runs)}")
         gains = {name: figure(runs, name)[0] for name in ("cg_i_db", "cg_q_db")}
     except ReportError as error:
         print(f"make typ: {error}", file=sys.stderr)

@@ -51,3 +51,13 @@ def test_report_missing_figure_and_no_runs_fail():
         report.figure(runs, "cg_q_db")
     with pytest.raises(report.ReportError):
         report.parse("mixer tt failed: ngspice error\n", "mixer")
+
+
+def test_make_typ_reads_the_plain_run(capsys, monkeypatch):
+    import io
+    text = "mixer tt temp=-40 vdd=3.135: cg_i_db=5.0, cg_q_db=4.9\nmixer tt: cg_i_db=6.6, cg_q_db=6.5\n"
+    monkeypatch.setattr("sys.stdin", io.StringIO(text))
+    assert report.main(["report"]) == 0
+    assert "I 6.60 dB, Q 6.50 dB" in capsys.readouterr().out
+    monkeypatch.setattr("sys.stdin", io.StringIO("mixer tt failed\n"))
+    assert report.main(["report"]) == 1

@@ -1,0 +1,27 @@
+* settle.sp   Conversion gain after 3 ns and after 15 ns of settling
+
+* ------------------------------------------------------------------------------
+* Conditions
+* ------------------------------------------------------------------------------
+* As the mixer bench, run to 20 ns. The post script reads the gain in the
+* 3 to 8 ns window and in the 15 to 20 ns window, to show whether
+* self-heating (time constant near 5 ns) still moves the gain.
+
+.param vdd=3.3 vlo=1.3
+.param flo=78g fif=0.2g frf={2*flo+fif}
+.param rf_loss_db=4.43 lo_loss_db=4.43
+.param rf_emf={8.94m*pwr(10, rf_loss_db/20)}
+.param lo_emf={0.894*pwr(10, lo_loss_db/20)}
+
+.include rx.inc
+
+.tran 0.1p 20n 0 0.1p
+.options method=gear
+.save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
+
+.control
+run
+wrdata settle.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n)
+.endc
+
+.end

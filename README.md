@@ -66,7 +66,33 @@ code.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+the run `signoff run signoff/rusqa.toml` made on 2026-12-19 by .ci/run on a
+clean clone. Conditions are those of the specification: RF 156.2 GHz at
+-40 dBm available at each transconductor input, LO 78 GHz at 0 dBm per phase,
+IF 200 MHz into 2 kohm and 0.2 pF. Gain is the peak differential IF voltage
+over 4.47 mV, ahead of the RF match.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| I conversion gain (dB) | 3 at tt, 0 at every corner | 6.61 | 5.41 | 0.55 | 9.57 | 7.24 | met |
+| Q conversion gain (dB) | 3 at tt, 0 at every corner | 6.48 | 5.71 | 0.89 | 9.43 | 7.20 | met |
+| I/Q gain imbalance (dB) | at most 1 | 0.14 | 0.30 | 0.34 | 0.14 | 0.05 | met |
+| I/Q phase error (degrees) | at most 5 | 0.75 | 3.38 | 3.84 | 2.43 | 1.91 | met |
+| in-phase rejection (dB) | at least 20, tt | 19.2 | | | | | unmet, pending |
+| power (mW) | at most 200, tt | 90.1 | | | | | met |
+| highest Vce, corner rails (V) | at most 1.5 | 1.29 | 1.28 | 1.11 | 1.38 | 1.35 | see the row at the top rails below |
+ROWS_FROM_RUN
+
+The LO swing at the quad bases, a side, is 0.41 V (lower) and 0.38 V
+(upper) at tt, 0.26 and 0.25 V at ss_cold, 0.19 V at ss_hot and 0.45 and
+0.42 V at ff_cold. The LO buffers' lowest Vcb is -0.18 V at tt and -0.21 V
+at ff_cold. The in-phase rejection figure is from the inphase bench; the
+phase sweep (section 4, make phase) puts the null at -1 degree.
+
+P1dB and the model's agreement need the real-number model, which is not
+built yet, and the stretch noise row has no bench yet. All three are listed
+in signoff/pending.
 
 ## 4. Set-up and commands
 
@@ -91,6 +117,25 @@ copy of the locked limits. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
 which CI prints.
 
-## 6. Run time
+## 6. Block runs
+
+The block runs below were made at tt on the schematic while the first cut
+was built. Each is a deck in benches/ that `signoff sim signoff/rusqa.toml
+NAME --corner tt` runs; none of them is a row of the specification.
+
+| Run | Deck | Result |
+|---|---|---|
+| pole of the upper quad's common-emitter node | cepole | 296 GHz, a lag of 17.7 degrees at 78 GHz and 41.2 degrees at 234 GHz |
+| static switching curve of one quad, in-phase rejection against LO swing | switching | 12.1, 13.3, 14.2 and 15.1 dB at 0.31, 0.36, 0.40 and 0.45 V a side |
+| LO swing at the quad bases through the step-up network | mixer (lo_swing_lower_v, lo_swing_upper_v) | see section 3 |
+| gain after 3 ns and after 15 ns of settling | settle | I 6.61 and 6.64 dB, Q 6.48 and 6.51 dB, a shift of 0.03 dB |
+
+The settling comparison was a one-off run of the tt mixer deck extended to
+20 ns, with both windows read from the same run. benches/settle.sp repeats
+it; it was written after that run and has not been run itself. The 3 ns
+settle of the benches is kept, because self-heating moves the gain by only
+0.03 dB.
+
+## 7. Run time
 
 RUN_TIME
