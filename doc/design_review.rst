@@ -45,8 +45,9 @@ pending list.
      - blocking
      - Every HBT is an Nx = 1 instance. Followers use twelve instances a side
        (eight gave 1.59 mV sigma against the 1.3 mV share), quad switches
-       four, loads 48 um^2.
-     - offset bench, 30 fixed-seed samples
+       four, loads 48 um^2. The row is still far off (72 mV worst of 30),
+       from a source outside the plan's budget that is not yet found.
+     - open: offset bench, 30 fixed-seed samples
    * - R3
      - A one-instance transconductor left the gain near 2 dB at tt.
      - serious
@@ -56,8 +57,10 @@ pending list.
      - Stack windows used Vbe at too low a current.
      - serious
      - vbl and vbu follow Vbe through Vbe multipliers in the reference, set to
-       the windows recomputed at the switch currents.
-     - mixer bench, rows load_drop, vcb_upper and vce_max
+       the windows recomputed at the switch currents. load_drop and
+       vce_max are met. vcb_upper is not (-0.38 V at ff_cold, 3.135 V,
+       -40 C), because vbu does not follow vdd.
+     - open: mixer bench, row vcb_upper
    * - R5
      - The LO buffer could not give the planned swing within its own Vce and
        Vcb limits.
@@ -83,9 +86,11 @@ pending list.
    * - R8
      - The CI time rested on an unmeasured transient.
      - serious
-     - The transient was measured and the CI wall time is recorded in the
-       README.
-     - README, section 6
+     - The transient was measured (7.3 CPU-minutes) and the CI wall time is
+       recorded in the README: 42 minutes on 8 cores, about 340
+       CPU-minutes, well over the 110 planned. Open until the benches are
+       made cheaper.
+     - open: README, section 7
    * - R9
      - A shorted degeneration resistor moves P1dB too little for the planned
        model fault.
@@ -133,7 +138,7 @@ pending list.
      - serious
      - Code table and default in the README. Every row runs at the default
        code. The highest-current code is not yet run for vce_max and
-       vcb_upper.
+       vcb_upper (vcb_upper already fails at the default code).
      - open: trim-code stress rows
    * - D3
      - The resonant LO path was only checked at 78 GHz.

@@ -133,3 +133,32 @@ wave. The common-emitter node is a pole at 296 GHz (cepole run), so the
 234 and 390 GHz products reach the upper quad 41 degrees and more late,
 which bounds the null's depth, as the plan's section 3.2 foresaw. The row
 stays on the pending list with its best figure, 19.2 dB.
+
+1.8 IF offset far above its budget
+----------------------------------
+
+The offset row asks for at most 10 mV, the worst of 30 fixed-seed mismatch
+samples at tt. The offset bench (run by ``signoff run``, see the README)
+gave 4.8 to 72.0 mV for the worse channel of each sample, 26 of the 30
+above 10 mV. The plan budgets 3 mV sigma (2.0 mV from the upper quads,
+1.3 mV from the followers, 1.5 mV from the loads), and the followers alone
+were measured at 1.23 mV sigma, so most of the offset comes from elsewhere.
+The per-term breakdown run that would name the cause is not made yet. The
+suspects are the LO path, where Vbe mismatch in the four-instance upper
+switches shifts the duty cycle at a swing of only 0.38 V, and the
+rectified 2 f_LO ripple at the transconductor collectors, which mismatch
+turns into a differential DC term. The row stays on the pending list with
+its worst figure.
+
+1.9 Upper-quad collector-base forward bias at the low rail and cold
+-------------------------------------------------------------------
+
+Row vcb_upper asks that no upper-quad HBT sees its collector more than
+0.3 V below its base at 3.135 V and -40 C, LO swing included. The mixer
+bench gave -0.380 V at ff_cold, -0.327 V at tt and -0.169 V at ss_cold.
+Cause: vbu is a Vbe multiplier referenced to ground, so at -40 C it rises
+with Vbe while the load node falls with the 3.135 V rail. The fast corner
+adds the largest LO swing (0.45 V a side). Fix, not made yet: take a share
+of vbu from vdd, as the plan's section 3.1 suggests, so that the upper base
+and the collector loads move together, and then recheck vce_max at the top
+rail, where the same share raises the lower quad's Vce.

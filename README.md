@@ -82,7 +82,20 @@ over 4.47 mV, ahead of the RF match.
 | in-phase rejection (dB) | at least 20, tt | 19.2 | | | | | unmet, pending |
 | power (mW) | at most 200, tt | 90.1 | | | | | met |
 | highest Vce, corner rails (V) | at most 1.5 | 1.29 | 1.28 | 1.11 | 1.38 | 1.35 | see the row at the top rails below |
-ROWS_FROM_RUN
+| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.35 | 1.30 | 1.36 | 1.38 | 1.35 | met |
+| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.428 | 0.404 | | 0.445 | | met |
+| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.327 | -0.169 | | -0.380 | | unmet, pending |
+| IF offset, worst of 30 samples (mV) | at most 10, tt | 72.0 | | | | | unmet, pending |
+| bias settle error 2 us after the ramp (%) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
+| reference loop gain margin (dB) | at least 6 | 10.2 | 10.0 | 10.2 | 10.1 | 10.4 | met |
+| input P1dB (dBm), model | at least -25 | | | | | | model not built, pending |
+| model agreement (dB) | at most 1 | | | | | | model not built, pending |
+| DSB noise figure (dB), stretch | at most 22 | | | | | | no bench yet |
+
+The planted fault startup_open (the start-up kick left open) fails the
+startup row, as it must. The last line of that run is SIGNOFF FAIL only
+because the offset and vcb_upper rows were not yet on the pending list;
+with them listed every failure is on it.
 
 The LO swing at the quad bases, a side, is 0.41 V (lower) and 0.38 V
 (upper) at tt, 0.26 and 0.25 V at ss_cold, 0.19 V at ss_hot and 0.45 and
@@ -138,4 +151,12 @@ settle of the benches is kept, because self-heating moves the gain by only
 
 ## 7. Run time
 
-RUN_TIME
+One mixer transient (8 ns at a 0.1 ps step, the whole receiver with 164
+HBTs) takes about 7.3 CPU-minutes, read from the process time of the tt run
+of the mixer bench. One offset sample (3 ns) takes 3 to 7 CPU-minutes. The
+whole of .ci/run took 42 minutes of wall time on this 8-core machine, most
+of it the 13 mixer runs and the 30 offset samples, about 340 CPU-minutes
+in all. On a 2-core machine that is near 170 minutes, beyond the 120
+minutes that CI may take, so the plan's budget of 110 CPU-minutes is not
+met yet and the benches must be made cheaper before CI moves to such a
+machine.
