@@ -100,8 +100,15 @@ with them listed every failure is on it.
 The LO swing at the quad bases, a side, is 0.41 V (lower) and 0.38 V
 (upper) at tt, 0.26 and 0.25 V at ss_cold, 0.19 V at ss_hot and 0.45 and
 0.42 V at ff_cold. The LO buffers' lowest Vcb is -0.18 V at tt and -0.21 V
-at ff_cold. The in-phase rejection figure is from the inphase bench; the
-phase sweep (section 4, make phase) puts the null at -1 degree.
+at ff_cold. The in-phase rejection figure is from the inphase bench.
+
+The figure below, from `make phase` at tt on the schematic
+(doc/phase_tt.csv), shows the conversion gain against the phase by which
+the upper LO lags the lower one. The gain is lowest at 0 and 180 degrees
+(-12.4 dB I, -12.7 dB Q) and highest at 90 and 270 degrees (6.75 dB I,
+6.61 dB Q), and the 2-degree fine sweep puts the null at -1.03 degrees.
+
+![Conversion gain against LO phase](doc/phase_tt.png)
 
 P1dB and the model's agreement need the real-number model, which is not
 built yet, and the stretch noise row has no bench yet. All three are listed
