@@ -16,7 +16,7 @@ FINE    := -6,-4,-2,0,2,4,6
 # ------------------------------------------------------------------------------
 
 typ: probes
-	signoff sim $(CONFIG) mixer --corner tt | $(PYTHON) -m rusqa.report typ
+	signoff sim $(CONFIG) mixer --corner tt --at vdd=3.3 --at vlo=1.3 --at temp=27
 
 phase: probes
 	$(PYTHON) -m rusqa.sweep --config $(CONFIG) --coarse $(PHASES) --fine=$(FINE) \

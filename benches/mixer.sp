@@ -5,7 +5,10 @@
 * ------------------------------------------------------------------------------
 * rf_loss_db and lo_loss_db are the couplers' split and loss at tt, so that the
 * available power at each transconductor input is -40 dBm and at each LO
-* buffer input 0 dBm.
+* buffer input 0 dBm. Data is saved after 1.5 ns of settling, and the IF is
+* fitted over the 1.667 ns that follow (130 LO periods, a third of the IF
+* period). Against the IF period from 3 to 8 ns this read the gain 0.06 dB
+* low at most at tt.
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
@@ -17,7 +20,7 @@
 
 .include probes.inc
 
-.tran 0.1p 8n 0 0.1p
+.tran 0.1p 3.17n 1.5n 0.1p
 .options method=gear
 
 .save v(vdd) v(vlo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vlo)
@@ -27,24 +30,14 @@
 .control
 run
 
-* supplies and load drops
-meas tran idd avg i(vdd) from=3n to=8n
-meas tran ilo avg i(vlo) from=3n to=8n
-meas tran vdd_v avg v(vdd) from=3n to=8n
-meas tran vlo_v avg v(vlo) from=3n to=8n
-let drop_ip = v(vdd)-v(xrx.xmix.ldi_p)
-let drop_in = v(vdd)-v(xrx.xmix.ldi_n)
-let drop_qp = v(vdd)-v(xrx.xmix.ldq_p)
-let drop_qn = v(vdd)-v(xrx.xmix.ldq_n)
-meas tran dropip avg drop_ip from=3n to=8n
-meas tran dropin avg drop_in from=3n to=8n
-meas tran dropqp avg drop_qp from=3n to=8n
-meas tran dropqn avg drop_qn from=3n to=8n
-
 * device stress
 .include probes_ctl.inc
 
-wrdata mixer.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(xrx.xmix.lol_p)-v(xrx.xmix.lol_n) v(xrx.xmix.lou_p)-v(xrx.xmix.lou_n)
+* IF, LO at the quad bases, supplies and load drops
+wrdata mixer.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n)
++ v(xrx.xmix.lol_p)-v(xrx.xmix.lol_n) v(xrx.xmix.lou_p)-v(xrx.xmix.lou_n)
++ i(vdd) i(vlo) v(vdd) v(vlo)
++ v(vdd)-v(xrx.xmix.ldi_p) v(vdd)-v(xrx.xmix.ldi_n) v(vdd)-v(xrx.xmix.ldq_p) v(vdd)-v(xrx.xmix.ldq_n)
 .endc
 
 .end

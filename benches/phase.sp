@@ -15,7 +15,7 @@
 
 .include twolo.inc
 
-.tran 0.1p 8n 0 0.1p
+.tran 0.1p 3.17n 1.5n 0.1p
 .options method=gear
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from startup import (OUTPUTS, BenchError, cards, check_on, circuit, nets, ngspice,  # noqa: E402
+from reference import (OUTPUTS, BenchError, cards, check_on, circuit, nets, ngspice,  # noqa: E402
                      ramp_run, settings, subcircuit, table)
 from rusqa.bias import gain_margin_db  # noqa: E402
 

@@ -1,10 +1,10 @@
-* settle.sp   Conversion gain after 3 ns and after 15 ns of settling
+* settle.sp   Conversion gain after the benches' settling and 15 ns later
 
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* As the mixer bench, run to 20 ns. The post script reads the gain in the
-* 3 to 8 ns window and in the 15 to 20 ns window, to show whether
+* As the mixer bench, run to 19 ns. The post script fits the gain in the
+* benches' window (1.5 to 3.17 ns) and in the last 1.67 ns, to show whether
 * self-heating (time constant near 5 ns) still moves the gain.
 
 .param vdd=3.3 vlo=1.3
@@ -15,7 +15,7 @@
 
 .include rx.inc
 
-.tran 0.1p 20n 0 0.1p
+.tran 0.1p 19n 1.5n 0.1p
 .options method=gear
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
 

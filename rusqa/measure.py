@@ -7,6 +7,9 @@ import math
 import numpy as np
 
 IF_HZ = 200e6
+LO_HZ = 78e9
+SETTLE_S = 1.5e-9            # settling before the IF window
+WINDOW_S = 130 / LO_HZ       # IF fit window, a third of the IF period
 RF_PEAK_V = 4.47e-3          # -40 dBm available in 100 ohm differential, matched
 
 
@@ -55,6 +58,31 @@ def phasor(time, value, freq, stop, periods=1):
     sample = np.interp(grid, time, value)
     kernel = np.exp(-2j * math.pi * freq * grid)
     return 2 * freq / periods * np.trapezoid(sample * kernel, grid)
+
+
+def fitted_phasor(time, value, freq, start, stop):
+    """Complex amplitude at freq from a least-squares fit of offset, cosine and sine over start to stop.
+
+    The window may be shorter than one period of freq. Made a whole number
+    of periods of any faster tone (the LO), it also cancels that tone.
+    The phase convention is that of phasor.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("fitted phasor needs time and value of one length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("fitted phasor input holds NaN or infinite values")
+    if freq <= 0 or not stop > start:
+        raise MeasureError("fitted phasor needs a positive frequency and a window")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    grid = np.linspace(start, stop, 200001)
+    sample = np.interp(grid, time, value)
+    angle = 2 * math.pi * freq * grid
+    basis = np.column_stack([np.ones_like(grid), np.cos(angle), np.sin(angle)])
+    (_, a, b), *_ = np.linalg.lstsq(basis, sample, rcond=None)
+    return complex(a, -b)
 
 
 def average(time, value, start, stop):

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from rusqa import measure
+from rusqa.bias import settle_error_pct
 from rusqa.measure import MeasureError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -32,61 +33,47 @@ def need(values, name):
     return values[name]
 
 
-def group(values, prefix):
-    """Values of the generated probes of one kind, with their count checked against probes.inc."""
-    found = [value for name, value in values.items() if re.fullmatch(rf"{prefix}_\d+", name)]
-    return found
+def window(time, span=measure.WINDOW_S):
+    """The last span seconds of a run, which must hold them."""
+    stop = float(time[-1])
+    if stop - float(time[0]) < span - 1e-15:
+        raise MeasureError(f"the run saved {stop - time[0]:.4g} s, the window needs {span:.4g} s")
+    return stop - span, stop
 
 
-def probe_count(prefix):
-    deck = Path("benches/probes_ctl.inc")
-    if not deck.exists():
-        return None
-    return len(re.findall(rf"(?m)^meas tran {prefix}_\d+ ", deck.read_text()))
+def if_phasor(time, trace):
+    start, stop = window(time)
+    return measure.fitted_phasor(time, trace, measure.IF_HZ, start, stop)
 
 
-def stress(values, expected):
-    """Highest Vce, lowest upper-quad Vcb and lowest LO-buffer Vcb over the generated probes."""
-    figures = {}
-    for prefix, name, pick in (("vce", "vce_max_v", max), ("vcbu", "vcb_min_v", min), ("vcbl", "lobuf_vcb_min_v", min)):
-        found = group(values, prefix)
-        if expected.get(prefix) is not None and len(found) != expected[prefix]:
-            raise MeasureError(f"{len(found)} of {expected[prefix]} {prefix} probes were printed")
-        if not found:
-            raise MeasureError(f"no {prefix} probe was printed")
-        figures[name] = pick(found)
-    return figures
-
-
-def mixer(folder, rf_peak=measure.RF_PEAK_V, stop=8e-9):
-    values = read_log(Path(folder, "run.log"))
-    time, (if_i, if_q, lo_lower, lo_upper) = measure.read_columns(Path(folder, "mixer.txt"), 4)
-    phasor_i = measure.phasor(time, if_i, measure.IF_HZ, stop)
-    phasor_q = measure.phasor(time, if_q, measure.IF_HZ, stop)
+def mixer(folder, rf_peak=measure.RF_PEAK_V):
+    time, traces = measure.read_columns(Path(folder, "mixer.txt"), 12)
+    if_i, if_q, lo_lower, lo_upper, idd, ilo, vdd, vlo, *drops = traces
+    start, stop = window(time)
+    phasor_i, phasor_q = if_phasor(time, if_i), if_phasor(time, if_q)
     imbalance, phase_error = measure.iq_errors(phasor_i, phasor_q)
-    power = -(need(values, "idd") * need(values, "vdd_v") + need(values, "ilo") * need(values, "vlo_v")) * 1e3
-    drops = [need(values, name) for name in ("dropip", "dropin", "dropqp", "dropqn")]
-    lo_hz = measure.IF_HZ * 390
-    figures = {
+
+    def mean(trace):
+        return measure.average(time, trace, start, stop)
+
+    periods = round(measure.LO_HZ * measure.WINDOW_S)
+    return {
         "cg_i_db": measure.gain_db(phasor_i, rf_peak),
         "cg_q_db": measure.gain_db(phasor_q, rf_peak),
         "gain_imbalance_db": imbalance,
         "phase_error_deg": phase_error,
-        "power_mw": power,
-        "load_drop_min_v": min(drops),
-        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=39)) / 2,
-        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=39)) / 2,
+        "power_mw": -(mean(idd) * mean(vdd) + mean(ilo) * mean(vlo)) * 1e3,
+        "load_drop_min_v": min(mean(drop) for drop in drops),
+        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, measure.LO_HZ, stop, periods=periods)) / 2,
+        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, measure.LO_HZ, stop, periods=periods)) / 2,
     }
-    expected = {prefix: probe_count(prefix) for prefix in ("vce", "vcbu", "vcbl")}
-    figures |= stress(values, expected)
-    return figures
 
 
-def inphase(folder, stop=8e-9):
+def inphase(folder):
     phasors = {}
     for run in ("quadrature", "inphase"):
         time, traces = measure.read_columns(Path(folder, f"{run}.txt"), 2)
-        phasors[run] = [measure.phasor(time, trace, measure.IF_HZ, stop) for trace in traces]
+        phasors[run] = [if_phasor(time, trace) for trace in traces]
     return {
         "rejection_db": measure.rejection_db(phasors["quadrature"], phasors["inphase"]),
         "cg_i_db": measure.gain_db(phasors["quadrature"][0]),
@@ -94,9 +81,9 @@ def inphase(folder, stop=8e-9):
     }
 
 
-def phase(folder, stop=8e-9):
+def phase(folder):
     time, traces = measure.read_columns(Path(folder, "phase.txt"), 2)
-    gains = [measure.gain_db(measure.phasor(time, trace, measure.IF_HZ, stop)) for trace in traces]
+    gains = [measure.gain_db(if_phasor(time, trace)) for trace in traces]
     return {"cg_i_db": gains[0], "cg_q_db": gains[1]}
 
 
@@ -105,22 +92,43 @@ def offset(folder):
     return {"vos_mv": 1e3 * measure.worst_magnitude([need(values, "vos_i"), need(values, "vos_q")])}
 
 
+STARTUP_BLOCKS = ("gm_i", "gm_q", "lo_l", "lo_u", "ef_i", "ef_q")
+
+
+def startup(folder):
+    """Settle error of every block's bias 2 us after the ramp, against the on state.
+
+    An operating point that is not an on state (under 50 mV across some
+    block's resistor) means that the reference sits in its zero state, and
+    the figure is then 100 %.
+    """
+    values = read_log(Path(folder, "run.log"))
+    on = [need(values, f"on_{block}") for block in STARTUP_BLOCKS]
+    late = [need(values, f"late_{block}") for block in STARTUP_BLOCKS]
+    if any(not level > 0.05 for level in on):
+        print("post startup: the operating point is not an on state", file=sys.stderr)
+        return {"settle_error_pct": 100.0}
+    return {"settle_error_pct": settle_error_pct(late, on)}
+
+
 def switching(folder):
     sweep, (drive, output) = measure.read_columns(Path(folder, "switching.txt"), 2)
     return {f"rejection_{round(a * 1000)}mv_db": measure.static_rejection_db(drive, output, a) for a in (0.31, 0.36, 0.40, 0.45)}
 
 
 def settle(folder):
+    """Gain with the benches' settling against the same run settled 15 ns longer."""
     time, traces = measure.read_columns(Path(folder, "settle.txt"), 2)
     figures = {}
-    for stop, tag in ((8e-9, "3ns"), (20e-9, "15ns")):
+    for stop, tag in ((measure.SETTLE_S + measure.WINDOW_S, "short"), (time[-1], "long")):
         for trace, channel in zip(traces, "iq"):
-            figures[f"cg_{channel}_{tag}_db"] = measure.gain_db(measure.phasor(time, trace, measure.IF_HZ, stop))
-    figures["settle_shift_db"] = max(abs(figures[f"cg_{c}_15ns_db"] - figures[f"cg_{c}_3ns_db"]) for c in "iq")
+            phasor = measure.fitted_phasor(time, trace, measure.IF_HZ, stop - measure.WINDOW_S, stop)
+            figures[f"cg_{channel}_{tag}_db"] = measure.gain_db(phasor)
+    figures["settle_shift_db"] = max(abs(figures[f"cg_{c}_long_db"] - figures[f"cg_{c}_short_db"]) for c in "iq")
     return figures
 
 
-KINDS = {"settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+KINDS = {"startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):

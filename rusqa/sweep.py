@@ -6,26 +6,49 @@ import argparse
 import math
 import subprocess
 import sys
+from pathlib import Path
 
-from rusqa.report import ReportError, figure, parse
+from rusqa import post
+from rusqa.measure import MeasureError
+
+PARALLEL = 4
 
 
 class SweepError(ValueError):
     pass
 
 
-def run(config, phases, corner):
-    command = ["signoff", "sim", config, "phase", "--corner", corner, "--at", "lo_phase=" + ",".join(f"{p:g}" for p in phases)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SweepError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    runs = parse(result.stdout, "phase")
-    found = [conditions.get("lo_phase") for _, conditions, _ in runs]
-    if sorted(found) != sorted(float(p) for p in phases):
-        raise SweepError(f"asked for phases {phases}, signoff sim ran {found}")
-    order = sorted(range(len(runs)), key=lambda k: found[k])
-    gains_i, gains_q = figure(runs, "cg_i_db"), figure(runs, "cg_q_db")
-    return [(found[k], gains_i[k], gains_q[k]) for k in order], " ".join(command)
+def run_folder(out):
+    """The one run folder that a signoff sim of one phase leaves under out."""
+    found = sorted(Path(out).glob("spec/phase/*/phase.txt"))
+    if len(found) != 1:
+        raise SweepError(f"{out} holds {len(found)} phase runs, not one")
+    return found[0].parent
+
+
+def run(config, phases, corner, build="build/phase"):
+    """Gain at each phase, one signoff sim a phase, read from its run folder."""
+    jobs = {}
+    commands = []
+    for phase in phases:
+        out = Path(build, f"{corner}_{phase:g}")
+        command = ["signoff", "sim", config, "phase", "--corner", corner, "--at", f"lo_phase={phase:g}",
+                   "-j", "1", "--out", str(out)]
+        commands.append(" ".join(command))
+        while len([job for job in jobs.values() if job[0].poll() is None]) >= PARALLEL:
+            next(iter(job for job in jobs.values() if job[0].poll() is None))[0].wait()
+        jobs[phase] = (subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), out)
+    points = []
+    for phase, (job, out) in jobs.items():
+        text, _ = job.communicate()
+        if job.returncode != 0:
+            raise SweepError(f"signoff sim at lo_phase={phase:g} failed:\n{text}")
+        try:
+            figures = post.phase(run_folder(out))
+        except MeasureError as error:
+            raise SweepError(f"lo_phase={phase:g}: {error}") from None
+        points.append((phase, figures["cg_i_db"], figures["cg_q_db"]))
+    return sorted(points), f"signoff sim {config} phase --corner {corner} --at lo_phase=P, one run a phase"
 
 
 def null_degrees(points):
@@ -115,7 +138,7 @@ def main(argv):
         fine = [row for row in points if row[0] in fine_phases]
         null = null_degrees([(phase, (gi + gq) / 2) for phase, gi, gq in fine])
         errors = shape_errors(coarse)
-    except (SweepError, ReportError) as error:
+    except SweepError as error:
         print(f"make phase: {error}", file=sys.stderr)
         return 1
     write_csv(options.csv, coarse, fine, command, null)

@@ -51,6 +51,47 @@ def test_phasor_nan_fails():
 
 
 # ------------------------------------------------------------------------------
+# Fitted phasor
+# ------------------------------------------------------------------------------
+
+def lo_ripple(time, size):
+    return size * np.cos(2 * math.pi * measure.LO_HZ * 2 * time + 0.3)
+
+
+def test_fitted_phasor_half_period_known_answer():
+    time, value = trace(3e-3, 40, stop=4e-9, step=0.2e-12)
+    value = value + lo_ripple(time, 5e-3)
+    result = measure.fitted_phasor(time, value, IF, 1.5e-9, 4e-9)
+    assert abs(result) == pytest.approx(3e-3, rel=2e-3)
+    assert math.degrees(np.angle(result)) == pytest.approx(40, abs=0.2)
+
+
+def test_fitted_phasor_sign_of_phase():
+    time, value = trace(1e-3, -70, stop=4e-9)
+    result = measure.fitted_phasor(time, value, IF, 1.5e-9, 4e-9)
+    assert math.degrees(np.angle(result)) == pytest.approx(-70, abs=0.2)
+    assert abs(result) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_fitted_phasor_agrees_with_full_period():
+    time, value = trace(2e-3, 15, extra=0.4e-3)
+    full = measure.phasor(time, value, IF, 8e-9)
+    fitted = measure.fitted_phasor(time, value, IF, 3e-9, 8e-9)
+    assert abs(fitted - full) < 1e-6
+
+
+def test_fitted_phasor_bad_input_fails():
+    time, value = trace(1e-3, 0, stop=4e-9)
+    with pytest.raises(MeasureError):
+        measure.fitted_phasor(time, value, IF, 1.5e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.fitted_phasor(time, value, IF, 3e-9, 2e-9)
+    value[5] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.fitted_phasor(time, value, IF, 1.5e-9, 4e-9)
+
+
+# ------------------------------------------------------------------------------
 # Gain, I/Q errors, rejection
 # ------------------------------------------------------------------------------
 

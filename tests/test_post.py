@@ -2,9 +2,12 @@
 # test_post.py   Bench figures read from run folders
 # ------------------------------------------------------------------------------
 
+import math
+
+import numpy as np
 import pytest
 
-from rusqa import post
+from rusqa import measure, post
 from rusqa.measure import MeasureError
 
 
@@ -36,18 +39,80 @@ def test_offset_missing_log_fails(tmp_path):
         post.offset(tmp_path)
 
 
-def test_stress_picks_extremes_in_both_orders():
-    values = {"vce_0": 1.2, "vce_1": 1.45, "vcbu_0": -0.1, "vcbu_1": -0.25, "vcbl_0": 0.2}
-    figures = post.stress(values, {"vce": 2, "vcbu": 2, "vcbl": 1})
-    assert figures == {"vce_max_v": 1.45, "vcb_min_v": -0.25, "lobuf_vcb_min_v": 0.2}
-    values = {"vce_0": 1.45, "vce_1": 1.2, "vcbu_0": -0.25, "vcbu_1": -0.1, "vcbl_0": 0.2}
-    assert post.stress(values, {"vce": 2, "vcbu": 2, "vcbl": 1})["vce_max_v"] == 1.45
+def write_columns(path, time, traces):
+    data = np.column_stack([column for trace in traces for column in (time, trace)])
+    np.savetxt(path, data)
 
 
-def test_stress_missing_probe_fails():
-    values = {"vce_0": 1.2, "vcbu_0": -0.1, "vcbl_0": 0.2}
+def mixer_traces(swap=False):
+    time = np.arange(1.5e-9, 4e-9 + 1e-16, 0.1e-12)
+    angle = 2 * math.pi * measure.IF_HZ * time
+    lo = 2 * math.pi * measure.LO_HZ * time
+    strong = 2 * measure.RF_PEAK_V * np.cos(angle + math.radians(40))
+    weak = measure.RF_PEAK_V * np.cos(angle + math.radians(-53))
+    flat = np.ones_like(time)
+    drops = [0.5 * flat, 0.45 * flat, 0.52 * flat, 0.49 * flat]
+    channels = [weak, strong] if swap else [strong, weak]
+    return time, channels + [0.8 * np.cos(lo), 0.76 * np.sin(lo), -0.02 * flat, -0.01 * flat,
+                             3.3 * flat, 1.3 * flat] + (drops[::-1] if swap else drops)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mixer_known_answers(tmp_path, swap):
+    time, traces = mixer_traces(swap)
+    write_columns(tmp_path / "mixer.txt", time, traces)
+    figures = post.mixer(tmp_path)
+    strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
+    assert figures[strong] == pytest.approx(6.0206, abs=0.01)
+    assert figures[weak] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_imbalance_db"] == pytest.approx(6.0206, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(79.0, rel=1e-6)
+    assert figures["load_drop_min_v"] == pytest.approx(0.45, rel=1e-9)
+    assert figures["lo_swing_lower_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["lo_swing_upper_v"] == pytest.approx(0.38, rel=1e-3)
+
+
+def test_mixer_short_run_fails(tmp_path):
+    time, traces = mixer_traces()
+    keep = time < 3e-9
+    write_columns(tmp_path / "mixer.txt", time[keep], [trace[keep] for trace in traces])
     with pytest.raises(MeasureError):
-        post.stress(values, {"vce": 2, "vcbu": 1, "vcbl": 1})
+        post.mixer(tmp_path)
+
+
+def test_mixer_missing_column_fails(tmp_path):
+    time, traces = mixer_traces()
+    write_columns(tmp_path / "mixer.txt", time, traces[:-1])
+    with pytest.raises(MeasureError):
+        post.mixer(tmp_path)
+
+
+def startup_log(on, late):
+    lines = [f"on_{block} = {value}" for block, value in zip(post.STARTUP_BLOCKS, on)]
+    lines += [f"late_{block}           =  {value}" for block, value in zip(post.STARTUP_BLOCKS, late)]
+    return "\n".join(lines) + "\n"
+
+
+def test_startup_worst_block_both_orders(tmp_path):
+    on = [0.9, 0.9, 0.2, 0.2, 0.3, 0.3]
+    write_log(tmp_path, startup_log(on, [0.9, 0.855, 0.2, 0.2, 0.3, 0.33]))
+    assert post.startup(tmp_path)["settle_error_pct"] == pytest.approx(10.0)
+    write_log(tmp_path, startup_log(on, [0.9, 0.9, 0.2, 0.2, 0.33, 0.3]))
+    assert post.startup(tmp_path)["settle_error_pct"] == pytest.approx(10.0)
+    write_log(tmp_path, startup_log(on, [0.225] + [0.9, 0.2, 0.2, 0.3, 0.3]))
+    assert post.startup(tmp_path)["settle_error_pct"] == pytest.approx(75.0)
+
+
+def test_startup_dead_operating_point_fails_the_row(tmp_path):
+    write_log(tmp_path, startup_log([0.9, 0.9, 0.0, 0.2, 0.3, 0.3], [0.9, 0.9, 0.0, 0.2, 0.3, 0.3]))
+    assert post.startup(tmp_path)["settle_error_pct"] == 100.0
+
+
+def test_startup_missing_block_fails(tmp_path):
+    write_log(tmp_path, startup_log([0.9] * 6, [0.9] * 5))
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
 
 
 def test_unknown_kind_fails(tmp_path, monkeypatch):

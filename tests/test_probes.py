@@ -27,11 +27,27 @@ def test_flattened_names():
 
 def test_probe_lines_cover_every_device_once():
     saves, lines = probes.probe_lines(devices())
-    measures = [line for line in lines if line.startswith("meas")]
-    assert sum(line.startswith("meas tran vce_") for line in measures) == 3
-    assert [line for line in measures if "vcbu_" in line] == ["meas tran vcbu_0 min p_vcbu_0 from=3n to=8n"]
-    assert "let p_vcbu_0 = v(a)-v(c)" in lines
+    assert sum(line.startswith("* vce ") for line in lines) == 3
+    assert [line for line in lines if line.startswith("* vcbu")] == ["* vcbu xtop.xcore.xqu1"]
+    upper = lines.index("* vcbu xtop.xcore.xqu1")
+    assert lines[upper + 1:upper + 5] == ["let probe = vecmin(v(a)-v(c))", "if probe lt vcb_min_v",
+                                          "  let vcb_min_v = probe", "end"]
     assert ".save v(xtop.xcore.tail)" in saves
+
+
+def test_probe_lines_start_and_print_each_figure():
+    _, lines = probes.probe_lines(devices())
+    assert lines[1:5] == ["let vce_max_v = -1000", "let vcb_min_v = 1000",
+                          "let vcb_lower_min_v = 1000", "let lobuf_vcb_min_v = 1000"]
+    assert lines[-4:] == ["print vce_max_v", "print vcb_min_v", "print vcb_lower_min_v", "print lobuf_vcb_min_v"]
+
+
+def test_lower_quad_gets_its_own_figure():
+    found = probes.kinds("xrx.xmix.xcore.xchi.xql1a1", "rusqa_core", "ce", "lo")
+    assert found == ["vce", "vcbq"]
+    assert probes.kinds("xrx.xmix.xcore.xchi.xqu1a1", "rusqa_core", "if", "lo") == ["vce", "vcbu"]
+    assert probes.kinds("xrx.xmix.xlol.xqp1", "rusqa_lobuf", "c", "b") == ["vce", "vcbl"]
+    assert probes.kinds("xrx.xmix.xref.xq1", "rusqa_ref", "b", "b") == ["vce"]
 
 
 def test_voltage_to_ground():

@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# startup.py   Reference start-up on a rail ramp, LO off
+# reference.py   The reference alone, for its loop bench
 # ------------------------------------------------------------------------------
 
 import os
@@ -11,8 +10,6 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from rusqa.bias import settle_error_pct  # noqa: E402
 
 OUTPUTS = ("igm_i", "igm_q", "ilo_l", "ilo_u", "ief_i", "ief_q")
 NOMINAL = {"igm_i": 625e-6, "igm_q": 625e-6, "ilo_l": 500e-6, "ilo_u": 500e-6,
@@ -217,28 +214,3 @@ def check_on(currents, what):
              if not 0.5 * NOMINAL[name] <= currents[name] <= 2 * NOMINAL[name]]
     if wrong:
         raise BenchError(f"{what} is not an on state: {', '.join(wrong)}")
-
-
-def main():
-    header, netlist, folder = settings()
-    cell = subcircuit(netlist, "rusqa_ref")
-    if KICK_NODE not in nets(cell):
-        raise BenchError(f"rusqa_ref has no net {KICK_NODE} for the forced start")
-
-    late, _ = ramp_run(header, netlist, folder, "ramp")
-    on, _ = ramp_run(header, netlist, folder, "forced", kick=True)
-    check_on(on, "the forced run")
-
-    for name in OUTPUTS:
-        print(f"{name}_on_ua = {on[name] * 1e6:.4g}")
-        print(f"{name}_3us_ua = {late[name] * 1e6:.4g}")
-    error = settle_error_pct([late[name] for name in OUTPUTS], [on[name] for name in OUTPUTS])
-    print(f"settle_error_pct = {error:.4g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"startup bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
