@@ -16,12 +16,17 @@
 .param rf_emf={8.94m*pwr(10, rf_loss_db/20)}
 .param lo_emf={0.894*pwr(10, lo_loss_db/20)}
 
+.csparam lo_hz={flo}
+
 .include rx.inc
 
 .include probes.inc
 
-.tran 0.1p 3.17n 1.5n 0.1p
-.options method=gear
+.tran 0.2p 3.17n 1.5n 0.2p
+* Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
+* 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
+* 0.1 ps within 0.02 dB at tt.
+.options method=trap
 
 .save v(vdd) v(vlo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vlo)
 .save v(xrx.xmix.lol_p) v(xrx.xmix.lol_n) v(xrx.xmix.lou_p) v(xrx.xmix.lou_n)
@@ -32,6 +37,8 @@ run
 
 * device stress
 .include probes_ctl.inc
+
+print lo_hz
 
 * IF, LO at the quad bases, supplies and load drops
 wrdata mixer.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n)

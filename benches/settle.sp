@@ -15,8 +15,11 @@
 
 .include rx.inc
 
-.tran 0.1p 19n 1.5n 0.1p
-.options method=gear
+.tran 0.2p 19n 1.5n 0.2p
+* Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
+* 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
+* 0.1 ps within 0.02 dB at tt.
+.options method=trap
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
 
 .control

@@ -47,6 +47,7 @@ def if_phasor(time, trace):
 
 
 def mixer(folder, rf_peak=measure.RF_PEAK_V):
+    lo_hz = need(read_log(Path(folder, "run.log")), "lo_hz")
     time, traces = measure.read_columns(Path(folder, "mixer.txt"), 12)
     if_i, if_q, lo_lower, lo_upper, idd, ilo, vdd, vlo, *drops = traces
     start, stop = window(time)
@@ -56,7 +57,7 @@ def mixer(folder, rf_peak=measure.RF_PEAK_V):
     def mean(trace):
         return measure.average(time, trace, start, stop)
 
-    periods = round(measure.LO_HZ * measure.WINDOW_S)
+    periods = math.floor(lo_hz * measure.WINDOW_S)
     return {
         "cg_i_db": measure.gain_db(phasor_i, rf_peak),
         "cg_q_db": measure.gain_db(phasor_q, rf_peak),
@@ -64,8 +65,8 @@ def mixer(folder, rf_peak=measure.RF_PEAK_V):
         "phase_error_deg": phase_error,
         "power_mw": -(mean(idd) * mean(vdd) + mean(ilo) * mean(vlo)) * 1e3,
         "load_drop_min_v": min(mean(drop) for drop in drops),
-        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, measure.LO_HZ, stop, periods=periods)) / 2,
-        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, measure.LO_HZ, stop, periods=periods)) / 2,
+        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=periods)) / 2,
+        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=periods)) / 2,
     }
 
 

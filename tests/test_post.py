@@ -61,6 +61,7 @@ def mixer_traces(swap=False):
 def test_mixer_known_answers(tmp_path, swap):
     time, traces = mixer_traces(swap)
     write_columns(tmp_path / "mixer.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
     figures = post.mixer(tmp_path)
     strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
     assert figures[strong] == pytest.approx(6.0206, abs=0.01)
@@ -74,6 +75,7 @@ def test_mixer_known_answers(tmp_path, swap):
 
 
 def test_mixer_short_run_fails(tmp_path):
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
     time, traces = mixer_traces()
     keep = time < 3e-9
     write_columns(tmp_path / "mixer.txt", time[keep], [trace[keep] for trace in traces])
@@ -81,7 +83,16 @@ def test_mixer_short_run_fails(tmp_path):
         post.mixer(tmp_path)
 
 
+def test_mixer_missing_lo_frequency_fails(tmp_path):
+    time, traces = mixer_traces()
+    write_columns(tmp_path / "mixer.txt", time, traces)
+    write_log(tmp_path, "vce_max_v = 1.3\n")
+    with pytest.raises(MeasureError):
+        post.mixer(tmp_path)
+
+
 def test_mixer_missing_column_fails(tmp_path):
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
     time, traces = mixer_traces()
     write_columns(tmp_path / "mixer.txt", time, traces[:-1])
     with pytest.raises(MeasureError):
