@@ -16,7 +16,7 @@
 
 .include twolo.inc
 
-.tran 0.2p 3.17n 1.5n 0.2p
+.tran 0.2p 3.47n 1.8n 0.2p
 * Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
 * 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
 * 0.1 ps within 0.02 dB at tt.

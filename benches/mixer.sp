@@ -5,10 +5,10 @@
 * ------------------------------------------------------------------------------
 * rf_loss_db and lo_loss_db are the couplers' split and loss at tt, so that the
 * available power at each transconductor input is -40 dBm and at each LO
-* buffer input 0 dBm. Data is saved after 1.5 ns of settling, and the IF is
+* buffer input 0 dBm. Data is saved after 1.8 ns of settling, and the IF is
 * fitted over the 1.667 ns that follow (130 LO periods, a third of the IF
-* period). Against the IF period from 3 to 8 ns this read the gain 0.06 dB
-* low at most at tt.
+* period). Against the IF period from 3 to 8 ns of the earlier 8 ns bench
+* this read the gain 0.03 dB low and the stress figures within 2 mV at tt.
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
@@ -22,7 +22,7 @@
 
 .include probes.inc
 
-.tran 0.2p 3.17n 1.5n 0.2p
+.tran 0.2p 3.47n 1.8n 0.2p
 * Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
 * 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
 * 0.1 ps within 0.02 dB at tt.

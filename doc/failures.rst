@@ -162,3 +162,53 @@ adds the largest LO swing (0.45 V a side). Fix, not made yet: take a share
 of vbu from vdd, as the plan's section 3.1 suggests, so that the upper base
 and the collector loads move together, and then recheck vce_max at the top
 rail, where the same share raises the lower quad's Vce.
+
+1.10 CI beyond its processor budget
+-----------------------------------
+
+A whole CI run took about 340 CPU-minutes, near 170 minutes of wall time on
+a 2-core machine, against CI's 120 minutes. Cause: every mixer-type run was
+8 ns long at a 0.1 ps step cap with gear integration, about 7.3
+CPU-minutes, and the configuration asks for ten of them, two in the
+in-phase bench and thirty 3 ns offset samples.
+
+Fix, each step checked at tt on the schematic against the 8 ns bench. The
+IF is fitted (offset, cosine and sine) over 130 LO periods, a third of the
+IF period, after 1.8 ns of settling, so a run is 3.47 ns long. On the same
+8 ns waveform this read I 0.03 dB and Q 0.03 dB low, and the upper-quad Vcb
+within 2 mV; with 1.5 ns of settling Q read 0.06 dB low and the Vcb 7 mV
+low, because the IF load nodes and vbu are still settling. A larger step
+cap with gear integration damps the 156 GHz RF: at 0.2 ps the gain read
+0.2 dB low. Trapezoidal integration at 0.2 ps agreed with gear at 0.1 ps
+within 0.02 dB and 0.1 mV of stress, at about 60 % of the processor time,
+so the RF benches use it. The offset is averaged over the last 23 LO
+periods of a 1 ns run, within 6.3 % of the 2 to 3 ns average on five fixed
+seeds. make typ pins the tt conditions so that it makes one run, not
+three.
+
+1.11 make typ failed on a fresh clone
+-------------------------------------
+
+make typ ended with "1 of 1 runs printed no cg_i_db". Cause: the mixer deck
+printed about 160 per-device stress values, signoff sim shortens a run's
+figure line after the first few, and the project's parser of that line
+found no gain. Fix: the generated probes fold into the stress figures
+inside the deck's control block (vce_max_v, vcb_min_v, vcb_lower_min_v,
+lobuf_vcb_min_v), and make typ prints signoff's own row lines with no
+parser of its output. CI runs make typ.
+
+1.12 Start-up compared against a run at the same instant
+--------------------------------------------------------
+
+The startup bench read a ramped run and a forced-on run, both at 3 us, and
+gave exactly 0 % at every corner, so a drift common to both would have
+passed, and it ran the reference alone with one-device loads. Fix: the
+bench ramps the whole receiver with the LO off and reads each block's
+current (both transconductors through their loads, both LO buffers through
+their tail resistors, both followers through their collector resistors) at
+3 us, against the operating point with the rails at their final value. An
+operating point with under 50 mV across any of those resistors is not an
+on state, and the figure is then 100 %. With the start-up kick left open
+(the startup_open fault) the operating point is still the on state, the
+ramped run stalls at a quarter of it and the bench gives 77.8 % at tt
+(``signoff sim signoff/rusqa.toml startup --corner tt`` on a patched copy).
