@@ -16,7 +16,10 @@
 
 .include twolo.inc
 
-.tran 0.2p 3.47n 1.8n 0.2p
+* Data is saved after 2.5 ns of settling, longer than the mixer bench,
+* because the Q channel's null settles more slowly. On one run at tt the
+* rejection read 19.19 dB against 19.13 dB over the IF period from 3 to 8 ns.
+.tran 0.2p 4.17n 2.5n 0.2p
 * Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
 * 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
 * 0.1 ps within 0.02 dB at tt.

@@ -8,7 +8,8 @@
 * buffer input 0 dBm. Data is saved after 1.8 ns of settling, and the IF is
 * fitted over the 1.667 ns that follow (130 LO periods, a third of the IF
 * period). Against the IF period from 3 to 8 ns of the earlier 8 ns bench
-* this read the gain 0.03 dB low and the stress figures within 2 mV at tt.
+* this read the gain 0.01 dB low, the stress figures within 1 mV and the
+* upper-quad Vcb 5.7 mV low at tt, because vbu is still settling.
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}

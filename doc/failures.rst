@@ -174,14 +174,17 @@ in-phase bench and thirty 3 ns offset samples.
 
 Fix, each step checked at tt on the schematic against the 8 ns bench. The
 IF is fitted (offset, cosine and sine) over 130 LO periods, a third of the
-IF period, after 1.8 ns of settling, so a run is 3.47 ns long. On the same
-8 ns waveform this read I 0.03 dB and Q 0.03 dB low, and the upper-quad Vcb
-within 2 mV; with 1.5 ns of settling Q read 0.06 dB low and the Vcb 7 mV
-low, because the IF load nodes and vbu are still settling. A larger step
-cap with gear integration damps the 156 GHz RF: at 0.2 ps the gain read
-0.2 dB low. Trapezoidal integration at 0.2 ps agreed with gear at 0.1 ps
-within 0.02 dB and 0.1 mV of stress, at about 60 % of the processor time,
-so the RF benches use it. The offset is averaged over the last 23 LO
+IF period, after 1.8 ns of settling, so a run is 3.47 ns long. A larger
+step cap with gear integration damps the 156 GHz RF: at 0.2 ps the gain
+read 0.2 dB low. Trapezoidal integration at 0.2 ps agreed with gear at
+0.1 ps within 0.02 dB and 0.1 mV of stress, at about 60 % of the processor
+time, so the RF benches use it. Against the 8 ns bench the shortened mixer
+bench read I 0.01 dB and Q 0.01 dB low, the highest Vce and the LO
+buffers' lowest Vcb within 1 mV, and the upper quads' lowest Vcb 5.7 mV
+lower (-0.0647 V against -0.0589 V), which is the safe side of that row's
+lower limit. The upper-quad Vcb needs about 2.5 ns to settle within 1 mV,
+because vbu and the IF load nodes drift as the LO turns on, and 0.7 ns more
+on every mixer run did not fit the budget. The offset is averaged over the last 23 LO
 periods of a 1 ns run, within 6.3 % of the 2 to 3 ns average on five fixed
 seeds. make typ pins the tt conditions so that it makes one run, not
 three.
