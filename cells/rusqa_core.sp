@@ -72,14 +72,6 @@ xcfp   if_p vdd cap_cmim w=18e-6 l=18e-6                    $ 0.49 pF, pole near
 xcfn   if_n vdd cap_cmim w=18e-6 l=18e-6
 xcm    ibias gnd cap_cmim w=10e-6 l=10e-6                   $ 150 fF, mirror node AC ground
 
-* wire loads, estimated
-cw_cgp cg_p gnd 3f                                          $ estimate, removed once drawn
-cw_cgn cg_n gnd 3f                                          $ estimate
-cw_cep ce_p gnd 3f                                          $ estimate, with the ce port route
-cw_cen ce_n gnd 3f                                          $ estimate
-cw_ifp if_p gnd 5f                                          $ estimate
-cw_ifn if_n gnd 5f                                          $ estimate
-
 .ends rusqa_chan
 
 * ------------------------------------------------------------------------------
@@ -91,11 +83,5 @@ cw_ifn if_n gnd 5f                                          $ estimate
 
 xchi vdd gnd rfi_p rfi_n lol_p lol_n lou_p lou_n igm_i ifi_p ifi_n cei_p cei_n rusqa_chan
 xchq vdd gnd rfq_p rfq_n lol_p lol_n lou_p lou_n igm_q ifq_p ifq_n ceq_p ceq_n rusqa_chan
-
-* LO spine, estimated
-cw_lolp lol_p gnd 8f                                        $ estimate, equal on both LO nets
-cw_loln lol_n gnd 8f                                        $ estimate
-cw_loup lou_p gnd 8f                                        $ estimate
-cw_loun lou_n gnd 8f                                        $ estimate
 
 .ends rusqa_core
