@@ -22,9 +22,10 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 CUT     = 0.19                  # via size, all lower vias
 WIRE    = 0.3                   # stubs and tracks
 PITCH   = 0.8                   # track pitch
-COLUMN  = 7.05                  # HBT pitch, cell is 6.7 x 7.11 and pSD.b wants 0.31
+COLUMN  = 6.7                   # HBT pitch, cells abut on pSD
 SPINE   = 3.0                   # half width of the LO spine
-ROW_GAP = 11.2                  # origin to origin, quad rows
+ROW_PITCH = 7.6                 # origin to origin, stacked rows
+TRACK   = 0.2                   # emitter node tracks, kept narrow
 
 # pins of the npn13G2 cell, from its origin
 PIN_C, PIN_B, PIN_E = (0.0, 1.13), (0.6, -1.14), (-0.6, 0.0)
@@ -111,8 +112,8 @@ def column(k):
 Y_GND   = 1.0
 Y_RES   = 4.5
 Y_GM    = 26.0
-Y_LOWER = Y_GM + ROW_GAP
-Y_UPPER = Y_LOWER + ROW_GAP
+Y_LOWER = Y_GM + ROW_PITCH
+Y_UPPER = Y_LOWER + ROW_PITCH
 Y_LOAD  = Y_UPPER + CELL_TOP + 3.2
 Y_VDD   = Y_LOAD + 7.6
 X_OUTER = column(0) - COLUMN / 2 - 1.2
@@ -121,9 +122,10 @@ TAPS    = [column(k) + COLUMN / 2 for k in (1, 5, 9, 13)]
 
 
 def channel_tracks(y_row_above):
-    """Tracks under a quad row, top down: LO pair, gnd shield, the emitter pair."""
-    first = y_row_above + CELL_BOTTOM - 0.5
-    return [first - i * PITCH for i in range(5)]
+    """Tracks between two rows, run over the cells: the LO pair under the upper row's bases,
+    the emitter pair over the lower row's collectors, each pair spread to keep its coupling low."""
+    y_row_below = y_row_above - ROW_PITCH
+    return [y_row_above - 1.9, y_row_above - 3.1, None, y_row_below + 1.9, y_row_below + 3.3]
 
 
 CG = channel_tracks(Y_LOWER)
@@ -134,6 +136,9 @@ IF = [Y_UPPER + CELL_TOP + 0.5 + i * PITCH for i in range(2)]
 # switch order of one quad: each switch's four instances share the centroid
 QUAD = "abcddcbaabcddcba"
 GM   = "pnnppnnp"
+
+# each switch: collector side, LO side, emitter track
+SWITCH = {"a": ("p", "p", 3), "b": ("n", "n", 3), "c": ("p", "n", 4), "d": ("n", "p", 4)}
 
 # ------------------------------------------------------------------------------
 # Kit devices
@@ -207,32 +212,20 @@ def lo_track(k, first, second, name):
 def channel(side, names):
     left, right = X_OUTER + 1.0, 0.0
 
-    # rails and shields
+    # rails
     side.wire(4, X_OUTER, Y_GND, right, Y_GND, width=2.0)
     side.wire(4, X_OUTER, Y_VDD, right, Y_VDD, width=2.0)
-    side.wire(3, X_OUTER, Y_GND, X_OUTER, CE[2])
-    for tracks in (CG, CE):
-        side.wire(4, X_OUTER, tracks[2], right, tracks[2])
-        side.cut(VIA[3], X_OUTER, tracks[2])
-    side.cut(VIA[3], X_OUTER, Y_GND)
 
-    # quads
+    # quads, lower under upper
     for k, switch in enumerate(QUAD):
         x = column(k)
-        lower = {"a": ("p", "p", 3), "b": ("n", "n", 3), "c": ("p", "n", 4), "d": ("n", "p", 4)}[switch]
-        collector = CE[3] if lower[0] == "p" else CE[4]
-        base = lo_track(k, CG[0], CG[1], lower[1])
-        emitter = CG[lower[2]]
-        hbt(side, x, Y_LOWER, collector, base, emitter)
-        upper = {"a": ("p", "p", 3), "b": ("n", "n", 3), "c": ("p", "n", 4), "d": ("n", "p", 4)}[switch]
-        collector = IF[0] if upper[0] == "p" else IF[1]
-        base = lo_track(k, CE[0], CE[1], upper[1])
-        emitter = CE[upper[2]]
-        hbt(side, x, Y_UPPER, collector, base, emitter)
+        out, lo, emitter = SWITCH[switch]
+        hbt(side, x, Y_LOWER, CE[3] if out == "p" else CE[4], lo_track(k, CG[0], CG[1], lo), CG[emitter])
+        hbt(side, x, Y_UPPER, IF[0] if out == "p" else IF[1], lo_track(k, CE[0], CE[1], lo), CE[emitter])
     for tracks in (CG, CE):
         lo_pair(side, tracks[0], tracks[1], left - 1.0, right)
-        side.wire(4, left, tracks[3], column(15) + 1.0, tracks[3])
-        side.wire(4, left, tracks[4], column(15) + 1.0, tracks[4])
+        side.wire(4, left, tracks[3], column(15) + 1.0, tracks[3], width=TRACK)
+        side.wire(4, left, tracks[4], column(15) + 1.0, tracks[4], width=TRACK)
     side.label(names["ce_p"], 4, left, CE[3])
     side.label(names["ce_n"], 4, left, CE[4])
 
@@ -298,11 +291,7 @@ def channel(side, names):
         side.cut(TOPVIA1, tab + 0.82, track, 0.42)
         side.cut(VIA[4], tab + 0.82, track)
 
-    # substrate ties under the shields
-    for tracks in (CG, CE):
-        for x in TAPS:
-            side.place(tap, x - 0.5, tracks[2] - 0.5)
-            side.stack(x, tracks[2], 1, 4)
+    # substrate ties
     for x in TAPS:
         side.place(tap, x - 0.5, Y_GND - 0.5)
         side.stack(x, Y_GND, 1, 4)

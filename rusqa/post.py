@@ -120,7 +120,58 @@ def settle(folder):
     return figures
 
 
-KINDS = {"settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+# LO nets, and the common-emitter (ports) and cg nets by their extracted names
+LO_NETS = ("lol_p", "lol_n", "lou_p", "lou_n")
+NODE_NETS = {"cei_p": "cei_p", "cei_n": "cei_n", "ceq_p": "ceq_p", "ceq_n": "ceq_n",
+             "cgi_p": "xchi_cg_p", "cgi_n": "xchi_cg_n", "cgq_p": "xchq_cg_p", "cgq_n": "xchq_cg_n"}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def capacitance(text):
+    """SPICE capacitance value in farads, such as 1.2e-15, 1.2f or 1.2fF."""
+    found = re.fullmatch(rf"({NUMBER})([afpnum]?)f?", text.strip().lower())
+    if not found:
+        raise MeasureError(f"capacitor value '{text}' is not a number")
+    return float(found[1]) * SCALE[found[2]]
+
+
+def wiring(netlist, cell="rusqa_core"):
+    """Capacitance between each pair of nets of one subcircuit, in fF, keyed by the sorted pair."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from None
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
+    if not body:
+        raise MeasureError(f"{netlist} holds no subcircuit {cell}")
+    pairs = {}
+    for line in body[0].splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC" and len(words) >= 4:
+            key = tuple(sorted(name.lower() for name in words[1:3]))
+            pairs[key] = pairs.get(key, 0.0) + 1e15 * capacitance(words[3])
+    return pairs
+
+
+def core(folder):
+    """The LO nets' wiring capacitance to every ce and cg net, and its worst imbalances."""
+    pairs = wiring(Path(folder, "cells.spice"))
+    figures = {}
+    for lo in LO_NETS:
+        for label, net in NODE_NETS.items():
+            figures[f"c_{lo}_{label}_ff"] = pairs.get(tuple(sorted((lo, net))), 0.0)
+    imbalance = [abs(figures[f"c_{level}_p_{label}_ff"] - figures[f"c_{level}_n_{label}_ff"])
+                 for level in ("lol", "lou") for label in NODE_NETS]
+    totals = {lo: sum(value for key, value in pairs.items() if lo in key) for lo in LO_NETS}
+    figures["lo_pn_imbalance_max_ff"] = max(imbalance)
+    figures["lo_level_difference_max_ff"] = max(abs(totals["lol_p"] - totals["lou_p"]), abs(totals["lol_n"] - totals["lou_n"]))
+    for lo, total in totals.items():
+        figures[f"c_{lo}_total_ff"] = total
+    return figures
+
+
+KINDS = {"core": core, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):
