@@ -1,16 +1,21 @@
-* core.sp   Drawn core alone, load headroom and node poles
+* core.sp   Drawn core alone, load headroom under mixer bias
 
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* xcore is biased as in the mixer: the reference feeds the transconductor
+* The core is biased as in the mixer: the reference feeds the transconductor
 * mirrors, its vbl and vbu reach the quad bases through the LO buffers' feed
-* resistors, and the IF followers load the outputs. The LO is off, so every
-* load carries half of its transconductor's current, which is the average
-* drop with the LO on. The rails ramp so that the reference starts as it does
-* at power-up, and the drops are read once the bias has settled.
+* resistor and centre-tap inductors, and the IF followers load the outputs.
+* The LO is on, 78 GHz in quadrature, AC-coupled onto the quad bases at
+* 0.25 V a side, the least that the mixer delivers at 3.135 V and -40 C. With
+* the LO off this bench reads 5 to 17 mV below the mixer bench. The drops are
+* averaged over 39 LO periods after 1 ns.
+*
+* The LO nets' wiring capacitance to every ce and cg net is read from the
+* netlist by the bench's post step, unjudged.
 
 .param vdd=3.3
+.param flo=78g alo=0.25
 
 * ------------------------------------------------------------------------------
 * Core under mixer bias
@@ -18,9 +23,10 @@
 
 .include ../cells/rusqa_ref.sp
 .include ../cells/rusqa_ifbuf.sp
+.include ../models/ind.sp
 
-vdd    vdd     0  pwl(0 0 1u {vdd})
-vtr1   lotrim1 0  pwl(0 0 1u {vdd})
+vdd    vdd     0  {vdd}
+vtr1   lotrim1 0  {vdd}
 vtr0   lotrim0 0  0
 
 xref   vdd 0 igm_i igm_q ilo_l ilo_u ief_i ief_q vbl vbu lotrim0 lotrim1 rusqa_ref
@@ -31,11 +37,25 @@ xrll   ell   0     0   rppd w=1e-6 l=1e-6
 xlu    ilo_u ilo_u elu 0 npn13G2 Nx=1
 xrlu   elu   0     0   rppd w=1e-6 l=1e-6
 
-* quad bases, LO off, fed through the LO buffers' centre-tap resistors
-xfl    vbl   lol   0   rppd w=1e-6 l=0.88e-6
-xfu    vbu   lou   0   rppd w=1e-6 l=0.88e-6
+* quad bases, fed as the LO buffers feed them
+xfl    vbl   lol   0     rppd w=1e-6 l=0.88e-6
+xlcpl  lol_p lol   ind   l=200p
+xlcnl  lol_n lol   ind   l=200p
+xfu    vbu   lou   0     rppd w=1e-6 l=0.88e-6
+xlcpu  lou_p lou   ind   l=200p
+xlcnu  lou_n lou   ind   l=200p
 
-xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol lol lou lou igm_i igm_q
+* LO, upper lagging by 90 degrees
+vlo0   lo0   0     sin(0 {alo} {flo} 0 0 0)
+elo0   lo0n  0     lo0 0 -1
+vlo90  lo90  0     sin(0 {alo} {flo} 0 0 -90)
+elo90  lo90n 0     lo90 0 -1
+ccl    lo0   lol_p 10p
+ccln   lo0n  lol_n 10p
+ccu    lo90  lou_p 10p
+ccun   lo90n lou_n 10p
+
+xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n igm_i igm_q
 +      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n rusqa_core
 
 xifi   vdd 0 ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
@@ -45,7 +65,8 @@ xifq   vdd 0 ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf
 * Runs
 * ------------------------------------------------------------------------------
 
-.tran 1n 3u 0 1n
+.tran 0.5p 1.5n 0 0.5p
+.save v(vdd) v(ldi_p) v(ldi_n) v(ldq_p) v(ldq_n)
 
 .control
 run
@@ -53,10 +74,10 @@ let drop_ip = v(vdd)-v(ldi_p)
 let drop_in = v(vdd)-v(ldi_n)
 let drop_qp = v(vdd)-v(ldq_p)
 let drop_qn = v(vdd)-v(ldq_n)
-meas tran dropip avg drop_ip from=2.5u to=3u
-meas tran dropin avg drop_in from=2.5u to=3u
-meas tran dropqp avg drop_qp from=2.5u to=3u
-meas tran dropqn avg drop_qn from=2.5u to=3u
+meas tran dropip avg drop_ip from=1n to=1.5n
+meas tran dropin avg drop_in from=1n to=1.5n
+meas tran dropqp avg drop_qp from=1n to=1.5n
+meas tran dropqn avg drop_qn from=1n to=1.5n
 let drops = vector(4)
 let drops[0] = dropip
 let drops[1] = dropin
