@@ -126,7 +126,12 @@ project's own tests of its measurement code and netlist probes.
 | make phase | gain against the lower-to-upper LO phase, 0 to 360 degrees in 30-degree steps and a 2-degree fine sweep around 0, writes doc/phase_tt.csv and doc/phase_tt.png |
 | make corners | `signoff run` on signoff/rusqa.toml, every row at every corner |
 | make test | tests of the measurement code |
-| make layout, lvs, pex, model, datasheet | not built yet, listed in signoff/pending |
+| make gds | draws the core, build/layout/rusqa_core.gds |
+| make layout | draws the core and runs the kit's KLayout DRC on one thread, fails on any error |
+| make lvs | `signoff run` on signoff/rusqa_core.toml, LVS alone |
+| make pex | `signoff extract` of the core, then `signoff run` on signoff/rusqa.toml |
+| make picture | doc/layout_core.png from the drawn core |
+| make model, datasheet | not built yet, listed in signoff/pending |
 
 ## 5. Sign-off
 
@@ -167,3 +172,71 @@ in all. On a 2-core machine that is near 170 minutes, beyond the 120
 minutes that CI may take, so the plan's budget of 110 CPU-minutes is not
 met yet and the benches must be made cheaper before CI moves to such a
 machine.
+
+## 8. Drawn core
+
+The core (rusqa_core) is drawn by layout/core.py, a klayout.db script that
+places the kit's npn13G2 cell and one rppd or cmim PCell at a time. It is
+224.8 um by 67.1 um (15080 um^2). The Q channel is the mirror image of the
+I channel about the LO spine at the centre.
+
+![Drawn core](doc/layout_core.png)
+
+Each channel stacks, from the bottom, the degeneration and bias resistors,
+the transconductor row, the lower quad and the upper quad, and above them the
+loads and the IF filter capacitors. Every quad is one row of sixteen HBTs in
+the order abcddcba abcddcba, so the four instances of each switch share one
+centroid, and each upper switch sits over the lower switch of the same
+letter. The transconductor halves are interdigitated (pnnppnnp), and the
+degeneration and load resistors are each drawn as two parallel halves in
+the order pnnp. The LO pairs run on Metal4 under the bases of their quad and
+swap places at the middle of each row, so that lol_p and lol_n (and lou_p
+and lou_n) pass every ce and cg net alike. The lower and upper LO tracks
+are drawn alike. The estimated wire loads are gone from cells/rusqa_core.sp.
+
+### 8.1 Checks
+
+The table lists the checks of signoff/rusqa_core.toml from `signoff run
+signoff/rusqa_core.toml`. The load drop is read on the extracted core with
+the LO on at 0.25 V a side.
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout decks | 0 errors |
+| LVS | 102 devices and 20 ports match |
+| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4175, 0.3998, 0.4297 V, at least 0.4 asked, pending at ss_cold |
+| planted fault lo_crossed (upper LO pair crossed) | caught by lvs |
+
+### 8.2 What the drawing changes
+
+The figures below are unjudged and come from `signoff sim
+signoff/rusqa_core.toml corepole --corner tt` and the core bench's post step
+(wiring capacitance read from the extracted netlist), extracted against
+`--schematic`. The schematic carries no wire capacitance now.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| ce node pole, I channel | 410.8 GHz | 125.6 GHz |
+| cg node pole, Q channel, with the transconductor's alpha | 116.7 GHz | 96.6 GHz |
+| wiring capacitance of each LO net | 0 | 34.2 to 34.4 fF, 13.3 fF of it to its partner |
+| largest difference between lo_p and lo_n to any ce or cg net | 0 | 0.15 fF |
+| largest difference between a lower and an upper LO net | 0 | 0.15 fF |
+
+Each ce net joins sixteen HBTs spread over the row and carries 23.7 fF
+(ce_p) or 26.6 fF (ce_n) of wiring, and each cg net 21.2 or 23.7 fF, against
+the 3 fF that the schematic once estimated, so the poles fall far below the
+schematic's. The whole mixer with this core
+extracted (`signoff sim signoff/rusqa.toml mixer --corner tt`) gave 1.56 dB
+of I and 2.01 dB of Q gain, against 6.61 and 6.48 dB on the schematic,
+because the LO swing at the quad bases fell to 0.17 V a side from 0.41 V.
+Those figures were computed from the run's waveform file, since the run
+itself was voided (section 8.3). The LO step-up network is not retuned yet.
+
+### 8.3 Probes of inner core nets
+
+signoff renames a probe such as v(xcore.xchi.cg_p) to the extracted net
+v(xcore.xchi_cg_p) only when the core's instance begins the path. The
+mixer decks reach the core as xrx.xmix.xcore, so the generated probes in
+benches/probes.inc and benches/probes_ctl.inc keep their schematic names,
+the .save lines find nothing, and the let lines of the stress probes make
+ngspice report errors, which void every mixer run on the extracted core.
