@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 
 import pya
 
 PDK = os.path.expandvars("$PDK_ROOT/ihp-sg13g2")
-OUT = sys.argv[1] if len(sys.argv) > 1 and sys.argv[1].endswith(".gds") else "build/layout/rusqa_core.gds"
+OUT = "build/layout/rusqa_core.gds"
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -19,13 +18,13 @@ VIA   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TEXT  = {3: (30, 25), 4: (50, 25)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 
-CUT     = 0.19                  # via size, all lower vias
-WIRE    = 0.3                   # stubs and tracks
-PITCH   = 0.8                   # track pitch
-COLUMN  = 6.7                   # HBT pitch, cells abut on pSD
-SPINE   = 3.0                   # half width of the LO spine
-ROW_PITCH = 7.6                 # origin to origin, stacked rows
-TRACK   = 0.2                   # emitter node tracks, kept narrow
+CUT       = 0.19                # via size, all lower vias
+WIRE      = 0.3                 # stubs and tracks
+TRACK     = 0.2                 # emitter node tracks, kept narrow
+PITCH     = 0.8                 # track pitch in the RF and IF channels
+COLUMN    = 6.7                 # HBT pitch, cells abut on pSD
+ROW_PITCH = 7.6                 # HBT rows, origin to origin
+SPINE     = 3.0                 # half width of the LO spine
 
 # pins of the npn13G2 cell, from its origin
 PIN_C, PIN_B, PIN_E = (0.0, 1.13), (0.6, -1.14), (-0.6, 0.0)
@@ -87,8 +86,8 @@ class Side:
         point = self.trans * pya.DPoint(snap(x), snap(y))
         top.shapes(layer(TEXT[level])).insert(pya.DText(text, pya.DTrans(point)))
 
-    def place(self, cell, x, y, rotation=0):
-        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans * pya.DTrans(rotation, False, snap(x), snap(y))))
+    def place(self, cell, x, y):
+        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans * pya.DTrans(snap(x), snap(y))))
 
     def pins(self, cell, x, y):
         """The Metal1 pin boxes of a PCell placed at (x, y), in this side's frame."""
@@ -122,12 +121,13 @@ TAPS    = [column(k) + COLUMN / 2 for k in (1, 5, 9, 13)]
 
 
 def channel_tracks(y_row_above):
-    """Tracks between two rows, run over the cells: the LO pair under the upper row's bases,
-    the emitter pair over the lower row's collectors, each pair spread to keep its coupling low."""
+    """Tracks run over the cells of two rows: the LO pair under the upper row's bases, then the
+    emitter-node pair over the lower row's collectors, each pair spread to keep its coupling low."""
     y_row_below = y_row_above - ROW_PITCH
-    return [y_row_above - 1.9, y_row_above - 3.1, None, y_row_below + 1.9, y_row_below + 3.3]
+    return [y_row_above - 1.9, y_row_above - 3.1, y_row_below + 3.3, y_row_below + 1.9]
 
 
+NODE_N, NODE_P = 2, 3
 CG = channel_tracks(Y_LOWER)
 CE = channel_tracks(Y_UPPER)
 RF = [Y_GM + CELL_BOTTOM - 0.5 - i * PITCH for i in range(6)]
@@ -138,7 +138,7 @@ QUAD = "abcddcbaabcddcba"
 GM   = "pnnppnnp"
 
 # each switch: collector side, LO side, emitter track
-SWITCH = {"a": ("p", "p", 3), "b": ("n", "n", 3), "c": ("p", "n", 4), "d": ("n", "p", 4)}
+SWITCH = {"a": ("p", "p", NODE_P), "b": ("n", "n", NODE_P), "c": ("p", "n", NODE_N), "d": ("n", "p", NODE_N)}
 
 # ------------------------------------------------------------------------------
 # Kit devices
@@ -177,9 +177,9 @@ def resistor_ends(side, cell, x, y, far, near, spots=1, shift=0.0):
         xs = [box.center().x + offset] if spots == 1 else [box.left + 0.4 + i * (width - 0.8) / (spots - 1) for i in range(spots)]
         for px in xs:
             py = box.center().y
-            near = next((vx for vx, vy in side.cuts.get(VIA[3], []) if vy == track and abs(vx - px) < 0.7), None)
-            if near is not None:
-                px = near if box.left + 0.2 < near < box.right - 0.2 else near + (0.75 if near < px else -0.75)
+            landed = next((vx for vx, vy in side.cuts.get(VIA[3], []) if vy == track and abs(vx - px) < 0.7), None)
+            if landed is not None:
+                px = landed if box.left + 0.2 < landed < box.right - 0.2 else landed + (0.75 if landed < px else -0.75)
             side.stack(px, py, 1, 3)
             side.wire(3, px, py, px, track)
             side.cut(VIA[3], px, track)
@@ -220,20 +220,21 @@ def channel(side, names):
     for k, switch in enumerate(QUAD):
         x = column(k)
         out, lo, emitter = SWITCH[switch]
-        hbt(side, x, Y_LOWER, CE[3] if out == "p" else CE[4], lo_track(k, CG[0], CG[1], lo), CG[emitter])
+        hbt(side, x, Y_LOWER, CE[NODE_P] if out == "p" else CE[NODE_N], lo_track(k, CG[0], CG[1], lo), CG[emitter])
         hbt(side, x, Y_UPPER, IF[0] if out == "p" else IF[1], lo_track(k, CE[0], CE[1], lo), CE[emitter])
     for tracks in (CG, CE):
         lo_pair(side, tracks[0], tracks[1], left - 1.0, right)
-        side.wire(4, left, tracks[3], column(15) + 1.0, tracks[3], width=TRACK)
-        side.wire(4, left, tracks[4], column(15) + 1.0, tracks[4], width=TRACK)
-    side.label(names["ce_p"], 4, left, CE[3])
-    side.label(names["ce_n"], 4, left, CE[4])
+        side.wire(4, left, tracks[NODE_P], column(15) + 1.0, tracks[NODE_P], width=TRACK)
+        side.wire(4, left, tracks[NODE_N], column(15) + 1.0, tracks[NODE_N], width=TRACK)
+    side.label(names["ce_p"], 4, left, CE[NODE_P])
+    side.label(names["ce_n"], 4, left, CE[NODE_N])
 
     # transconductor and mirror
     for i, half in enumerate(GM):
         x = column(4 + i)
-        hbt(side, x, Y_GM, CG[3] if half == "p" else CG[4], RF[0] if half == "p" else RF[1],
+        hbt(side, x, Y_GM, CG[NODE_P] if half == "p" else CG[NODE_N], RF[0] if half == "p" else RF[1],
             RF[2] if half == "p" else RF[3])
+    # mirror input, its collector taken down to the ibias track
     x_mirror = column(1)
     hbt(side, x_mirror, Y_GM, None, RF[4], RF[5])
     side.wire(3, x_mirror + PIN_C[0], Y_GM + PIN_C[1], x_mirror + PIN_C[0], RF[4])
