@@ -9,8 +9,8 @@
 * cg node pole, read as the cg voltage over the emitter voltage across the
 * degeneration, so the transconductor's own alpha is part of it.
 *
-* This copy cannot share core.sp: at -40 C the operating point of a held core
-* beside a reference on a rail ramp does not converge.
+* The LO is held static here and runs in core.sp, so the two cannot share a
+* deck. No row reads these figures.
 
 .param vdd=3.3
 .param vbl=1.54 vbu=2.50
