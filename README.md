@@ -217,6 +217,7 @@ signoff/rusqa_core.toml corepole --corner tt` and the core bench's post step
 | Figure | Schematic | Extracted |
 |---|---|---|
 | ce node pole, I channel | 410.8 GHz | 125.6 GHz |
+| lag of the ce node at 78 and 234 GHz (cepole bench of signoff/rusqa.toml) | 16.0 and 38.4 degrees | 31.9 and 58.9 degrees |
 | cg node pole, Q channel, with the transconductor's alpha | 116.7 GHz | 96.6 GHz |
 | wiring capacitance of each LO net | 0 | 34.2 to 34.4 fF, 13.3 fF of it to its partner |
 | largest difference between lo_p and lo_n to any ce or cg net | 0 | 0.15 fF |
