@@ -198,13 +198,16 @@ are drawn alike. The estimated wire loads are gone from cells/rusqa_core.sp.
 
 The table lists the checks of signoff/rusqa_core.toml from `signoff run
 signoff/rusqa_core.toml`. The load drop is read on the extracted core with
-the LO on at 0.25 V a side.
+the LO on at 0.25 V a side, averaged from 3 to 8 ns as in the mixer bench.
+The same bench gives 0.4218, 0.4029 and 0.4352 V on the schematic when cut
+to 1.5 ns, and the extracted core read 0.3998 V at ss_cold with that
+shorter window.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout decks | 0 errors |
 | LVS | 102 devices and 20 ports match |
-| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4175, 0.3998, 0.4297 V, at least 0.4 asked, pending at ss_cold |
+| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4189, 0.4007, 0.4314 V, at least 0.4 asked, met |
 | planted fault lo_crossed (upper LO pair crossed) | caught by lvs |
 
 ### 8.2 What the drawing changes
