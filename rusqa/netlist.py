@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["cells/*.sp", "top/*.sp", "models/*.sp"]
 CELLS = ("rusqa_ref", "rusqa_core", "rusqa_lobuf", "rusqa_ifbuf")
+DRAWN = ("rusqa_core",)      # simulated from a flat extraction
 
 
 class NetlistError(ValueError):
@@ -46,21 +47,31 @@ def instance_parts(words):
     return plain[:-1], plain[-1].lower()
 
 
-def hbts(subcircuits, top, prefix):
-    """Every npn13G2 under top as (instance path, cell, collector, base, emitter), flattened as ngspice names them."""
+def hbts(subcircuits, top, prefix, drawn=DRAWN):
+    """Every npn13G2 under top as (instance path, cell, collector, base, emitter), flattened as ngspice names them.
+
+    A drawn cell is simulated from its flat extraction, in which a net of
+    a subcircuit inside it is named with underscores (x1/n becomes x1_n).
+    """
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
     found = []
 
-    def walk(name, path, nets, cell):
+    def walk(name, path, nets, cell, root=None):
         ports, lines = subcircuits[name]
         local = dict(zip(ports, nets))
+        if root is None and name in drawn:
+            root = path
 
         def net(node):
             node = node.lower()
             if node in ("0", "gnd") and "gnd" not in ports:
                 return "0"
-            return local.get(node, f"{path}.{node}")
+            if node in local:
+                return local[node]
+            if root is not None and path != root:
+                return f"{root}.{path[len(root) + 1:].replace('.', '_')}_{node}"
+            return f"{path}.{node}"
 
         for words in lines:
             nodes, child = instance_parts(words)
@@ -68,7 +79,7 @@ def hbts(subcircuits, top, prefix):
             if child == "npn13g2":
                 found.append((here, cell, net(nodes[0]), net(nodes[1]), net(nodes[2])))
             elif child in subcircuits:
-                walk(child, here, [net(node) for node in nodes], child if child in CELLS else cell)
+                walk(child, here, [net(node) for node in nodes], child if child in CELLS else cell, root)
 
     ports, _ = subcircuits[top]
     walk(top, prefix, [f"{port}" for port in ports], top)

@@ -11,10 +11,11 @@ from rusqa import netlist, probes
 CASE = Path(__file__).parent / "cases" / "hier.sp"
 
 
-def devices():
+def devices(drawn=()):
     subcircuits = netlist.read_subcircuits([CASE])
     subcircuits["bench"] = (["a", "b", "c"], [["xtop", "a", "0", "c", "rusqa_top"]])
-    return [(p.lstrip("."), cell, *(n.lstrip(".") for n in nets)) for p, cell, *nets in netlist.hbts(subcircuits, "bench", "")]
+    found = netlist.hbts(subcircuits, "bench", "", drawn)
+    return [(p.lstrip("."), cell, *(n.lstrip(".") for n in nets)) for p, cell, *nets in found]
 
 
 def test_flattened_names():
@@ -22,12 +23,19 @@ def test_flattened_names():
     assert found["xtop.xcore.xpair.xqa"] == ("rusqa_core", "a", "c", "xtop.xcore.tail")
     assert found["xtop.xcore.xpair.xqb"] == ("rusqa_core", "xtop.xcore.mid", "c", "xtop.xcore.tail")
     assert found["xtop.xcore.xqu1"] == ("rusqa_core", "a", "c", "xtop.xcore.mid")
-    assert len(found) == 3
+    assert found["xtop.xcore.xpair.xqc"] == ("rusqa_core", "a", "c", "xtop.xcore.xpair.inner")
+    assert len(found) == 4
+
+
+def test_drawn_cell_nets_take_extracted_names():
+    found = {path: (c, b, e) for path, _, c, b, e in devices(drawn=("rusqa_core",))}
+    assert found["xtop.xcore.xpair.xqc"] == ("a", "c", "xtop.xcore.xpair_inner")
+    assert found["xtop.xcore.xqu1"] == ("a", "c", "xtop.xcore.mid")
 
 
 def test_probe_lines_cover_every_device_once():
     saves, lines = probes.probe_lines(devices())
-    assert sum(line.startswith("* vce ") for line in lines) == 3
+    assert sum(line.startswith("* vce ") for line in lines) == 4
     assert [line for line in lines if line.startswith("* vcbu")] == ["* vcbu xtop.xcore.xqu1"]
     upper = lines.index("* vcbu xtop.xcore.xqu1")
     assert lines[upper + 1:upper + 5] == ["let probe = vecmin(v(a)-v(c))", "if probe lt vcb_min_v",

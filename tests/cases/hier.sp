@@ -5,6 +5,8 @@
 .subckt leafpair c1 c2 b e gnd
 xqa    c1 b  e gnd npn13G2 Nx=1
 xqb    c2 b  e gnd npn13G2 Nx=1
+xqc    c1 b  inner gnd npn13G2 Nx=1
+xri    inner gnd gnd rppd w=1e-6 l=1e-6
 xr     e  gnd gnd rppd w=1e-6 l=1e-6
 .ends leafpair
 

@@ -1,0 +1,90 @@
+* core.sp   Drawn core alone, load headroom under mixer bias
+
+* ------------------------------------------------------------------------------
+* Conditions
+* ------------------------------------------------------------------------------
+* The core is biased as in the mixer: the reference feeds the transconductor
+* mirrors, its vbl and vbu reach the quad bases through the LO buffers' feed
+* resistor and centre-tap inductors, and the IF followers load the outputs.
+* The LO is on, 78 GHz in quadrature, AC-coupled onto the quad bases at
+* 0.25 V a side, the least that the mixer delivers at 3.135 V and -40 C. With
+* the LO off this bench reads 5 to 17 mV below the mixer bench. The drops are
+* averaged over the mixer bench's window, 130 LO periods after 1.8 ns.
+*
+* The LO nets' wiring capacitance to every ce and cg net is read from the
+* netlist by the bench's post step, unjudged.
+
+.param vdd=3.3
+.param flo=78g alo=0.25
+
+* ------------------------------------------------------------------------------
+* Core under mixer bias
+* ------------------------------------------------------------------------------
+
+.include ../cells/rusqa_ref.sp
+.include ../cells/rusqa_ifbuf.sp
+.include ../models/ind.sp
+
+vdd    vdd     0  {vdd}
+vtr1   lotrim1 0  {vdd}
+vtr0   lotrim0 0  0
+
+xref   vdd 0 igm_i igm_q ilo_l ilo_u ief_i ief_q vbl vbu lotrim0 lotrim1 rusqa_ref
+
+* LO-buffer bias inputs, one-device stand-ins
+xll    ilo_l ilo_l ell 0 npn13G2 Nx=1
+xrll   ell   0     0   rppd w=1e-6 l=1e-6
+xlu    ilo_u ilo_u elu 0 npn13G2 Nx=1
+xrlu   elu   0     0   rppd w=1e-6 l=1e-6
+
+* quad bases, fed as the LO buffers feed them
+xfl    vbl   lol   0     rppd w=1e-6 l=0.88e-6
+xlcpl  lol_p lol   ind   l=200p
+xlcnl  lol_n lol   ind   l=200p
+xfu    vbu   lou   0     rppd w=1e-6 l=0.88e-6
+xlcpu  lou_p lou   ind   l=200p
+xlcnu  lou_n lou   ind   l=200p
+
+* LO, upper lagging by 90 degrees
+vlo0   lo0   0     sin(0 {alo} {flo} 0 0 0)
+elo0   lo0n  0     lo0 0 -1
+vlo90  lo90  0     sin(0 {alo} {flo} 0 0 -90)
+elo90  lo90n 0     lo90 0 -1
+ccl    lo0   lol_p 10p
+ccln   lo0n  lol_n 10p
+ccu    lo90  lou_p 10p
+ccun   lo90n lou_n 10p
+
+xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n igm_i igm_q
++      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n rusqa_core
+
+xifi   vdd 0 ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
+xifq   vdd 0 ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+.tran 0.5p 3.47n 1.8n 0.5p
+.save v(vdd) v(ldi_p) v(ldi_n) v(ldq_p) v(ldq_n)
+
+.control
+run
+let drop_ip = v(vdd)-v(ldi_p)
+let drop_in = v(vdd)-v(ldi_n)
+let drop_qp = v(vdd)-v(ldq_p)
+let drop_qn = v(vdd)-v(ldq_n)
+meas tran dropip avg drop_ip from=1.8n to=3.47n
+meas tran dropin avg drop_in from=1.8n to=3.47n
+meas tran dropqp avg drop_qp from=1.8n to=3.47n
+meas tran dropqn avg drop_qn from=1.8n to=3.47n
+let drops = vector(4)
+let drops[0] = dropip
+let drops[1] = dropin
+let drops[2] = dropqp
+let drops[3] = dropqn
+let load_drop = vecmin(drops)
+echo "load_drop_min_v = $&load_drop"
+.endc
+
+.end
