@@ -91,18 +91,28 @@ xmn0   sink_gate   sink_gate   gnd        gnd   sg13_hv_nmos  w=4e-6  l=2e-6  ng
 xmnl   low_base    sink_gate   gnd        gnd   sg13_hv_nmos  w=0.4e-6  l=2e-6  ng=1  as=0.136e-12  ad=0.136e-12  ps=1.48e-6  pd=1.48e-6
 xmnu   up_base     sink_gate   gnd        gnd   sg13_hv_nmos  w=1.05e-6  l=2e-6  ng=1  as=0.357e-12  ad=0.357e-12  ps=2.78e-6  pd=2.78e-6
 
-* vbl, 1.83 Vbe, 12 units
+* vdd share, 25 uA at 3.3 V
+* Both base nodes sink a current led by vdd, so vbl and vbu rise 0.18 V per
+* volt and the upper quad's Vcb follows its load at the low rail. The mirrors
+* are weighted by the top resistors, so both shares are equal and the spacing,
+* which sets the lower quad's Vce, stays fixed.
+xrv    vdd         supply_gate gnd        rppd  w=1e-6    l=386.1e-6       $ 100 kohm, sets the share
+xmnv   supply_gate supply_gate gnd        gnd   sg13_hv_nmos  w=4e-6  l=2e-6  ng=1  as=1.36e-12  ad=1.36e-12  ps=8.68e-6  pd=8.68e-6
+xmvl   low_base    supply_gate gnd        gnd   sg13_hv_nmos  w=4.64e-6  l=2e-6  ng=1  as=1.578e-12  ad=1.578e-12  ps=9.96e-6  pd=9.96e-6  $ 29 uA into 17.2 kohm
+xmvu   up_base     supply_gate gnd        gnd   sg13_hv_nmos  w=2.16e-6  l=2e-6  ng=1  as=0.7344e-12  ad=0.7344e-12  ps=5e-6  pd=5e-6  $ 13.5 uA into 37.0 kohm
+
+* vbl, 1.23 Vbe, 12 units
 xmpl   vbl         bias_gate   vdd        vdd   sg13_hv_pmos  w=60e-6  l=1e-6  ng=12  as=12.9e-12  ad=11.4e-12  ps=75.16e-6  pd=64.56e-6
 xrla   vbl         low_base    gnd        rppd  w=1e-6    l=66.2e-6        $ 17.2 kohm
-xrlb   low_base    gnd         gnd        rppd  w=1e-6    l=80e-6          $ 20.7 kohm
+xrlb   low_base    gnd         gnd        rppd  w=1e-6    l=291.1e-6       $ 75.4 kohm, vbl 1.50 V at tt
 xql    low_coll    low_base    gnd        gnd   npn13G2  Nx=1
 xrlc   vbl         low_coll    gnd        rppd  w=1e-6    l=8e-6           $ Vce drop
 xcl    vbl         gnd         cap_cmim   w=30e-6  l=30e-6                   $ 1.35 pF
 
-* vbu, 2.78 Vbe, 10 units
+* vbu, 2.16 Vbe, 10 units
 xmpu   vbu         bias_gate   vdd        vdd   sg13_hv_pmos  w=50e-6  l=1e-6  ng=10  as=11e-12  ad=9.5e-12  ps=64.4e-6  pd=53.8e-6
 xrua   vbu         up_base     gnd        rppd  w=1e-6    l=142.7e-6       $ 37.0 kohm
-xrub   up_base     gnd         gnd        rppd  w=1e-6    l=80e-6          $ 20.7 kohm
+xrub   up_base     gnd         gnd        rppd  w=1e-6    l=123.6e-6       $ 32.0 kohm, vbu 2.45 V at tt
 xqu    up_coll     up_base     gnd        gnd   npn13G2  Nx=1
 xcu    vbu         gnd         cap_cmim   w=30e-6  l=30e-6                   $ 1.35 pF
 
