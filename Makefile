@@ -9,7 +9,7 @@ CONFIG  := signoff/rusqa.toml
 PHASES  := 0,30,60,90,120,150,180,210,240,270,300,330,360
 FINE    := -6,-4,-2,0,2,4,6
 
-.PHONY: typ phase corners signoff test probes layout lvs pex model datasheet
+.PHONY: typ phase corners signoff test probes trimcode layout lvs pex model datasheet
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -29,6 +29,31 @@ signoff: corners
 
 probes:
 	$(PYTHON) -m rusqa.probes
+
+# ------------------------------------------------------------------------------
+# LO trim code 11
+# ------------------------------------------------------------------------------
+# A copy of the mixer bench with both trim pins on vdd, made in build/, so that
+# the product netlists keep their one code. Stress at the top rails at every
+# corner and at 3.135 V, -40 C at the corners of the headroom rows. Not in CI.
+
+TRIM      := build/trimcode
+TRIM_CONF := $(TRIM)/code11.toml
+
+trimcode: probes
+	rm -rf $(TRIM) && mkdir -p $(TRIM)/benches
+	ln -s ../../top $(TRIM)/top
+	ln -s ../../models $(TRIM)/models
+	cp benches/mixer.sp benches/probes.inc benches/probes_ctl.inc $(TRIM)/benches/
+	sed 's/^\(xrx .*\) 0 vdd rusqa_rx$$/\1 vdd vdd rusqa_rx/' benches/rx.inc > $(TRIM)/benches/rx.inc
+	grep -q '^xrx .* vdd vdd rusqa_rx$$' $(TRIM)/benches/rx.inc
+	printf '%s\n' 'include = "signoff/rusqa.toml"' '' '[[bench]]' 'name    = "mixer_code11"' \
+	    'deck    = "$(TRIM)/benches/mixer.sp"' 'minutes = 100' 'post    = "python3 -m rusqa.post mixer"' > $(TRIM_CONF)
+	signoff sim $(TRIM_CONF) mixer_code11 -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    --at vdd=3.465 --at vlo=1.365 --out $(TRIM)/top_rails
+	signoff sim $(TRIM_CONF) mixer_code11 -j 2 --corner tt,ss_cold,ff_cold \
+	    --at vdd=3.135 --at temp=-40 --out $(TRIM)/low_rail
+	grep -H -e vce_max_v -e vcb_min_v -e lo_swing $(TRIM)/*/spec/mixer_code11/*/post.log
 
 # ------------------------------------------------------------------------------
 # Tests

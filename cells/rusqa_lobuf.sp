@@ -18,11 +18,13 @@ xcrep    ibias   gnd                     cap_cmim  w=15e-6     l=15e-6
 * ------------------------------------------------------------------------------
 * Input attenuator
 * ------------------------------------------------------------------------------
-* about 50 ohm per side, 0.12 V per side at the bases from 0 dBm
+* about 60 ohm per side, 0.14 V per side at the bases from 0 dBm
+* At the slow corners the pair does not switch fully and its swing follows
+* the base drive, so the attenuator passes as much as the Vce limit allows.
 xrinp    in_p    base_p  gnd             rppd      w=10e-6     l=0.55e-6
 xrinn    in_n    base_n  gnd             rppd      w=10e-6     l=0.55e-6
-xrshp    base_p  ibias   gnd             rppd      w=10e-6     l=1.3e-6
-xrshn    base_n  ibias   gnd             rppd      w=10e-6     l=1.3e-6
+xrshp    base_p  ibias   gnd             rppd      w=10e-6     l=2.2e-6    $ 0.14 V a side
+xrshn    base_n  ibias   gnd             rppd      w=10e-6     l=2.2e-6
 
 * ------------------------------------------------------------------------------
 * Pair and tail

@@ -66,13 +66,15 @@ xmfi   ief_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=60e-6  l=1e-6  n
 xmfq   ief_q       bias_gate   vdd        vdd   sg13_hv_pmos  w=60e-6  l=1e-6  ng=12  as=12.9e-12  ad=11.4e-12  ps=75.16e-6  pd=64.56e-6
 
 * LO buffers, 16 units plus 2 on lotrim0 and 4 on lotrim1
-xmll   ilo_l       bias_gate   vdd        vdd   sg13_hv_pmos  w=80e-6  l=1e-6  ng=16  as=16.7e-12  ad=15.2e-12  ps=96.68e-6  pd=86.08e-6
+* The 16 units copy the PTAT core, not the bias sum, so the LO-buffer tail
+* rises about 17 % more by 125 C, where the pair's gain at 78 GHz falls.
+xmll   ilo_l       core_gate   vdd        vdd   sg13_hv_pmos  w=80e-6  l=1e-6  ng=16  as=16.7e-12  ad=15.2e-12  ps=96.68e-6  pd=86.08e-6
 xmll0  trim_l0     bias_gate   vdd        vdd   sg13_hv_pmos  w=10e-6  l=1e-6  ng=2  as=3.4e-12  ad=1.9e-12  ps=21.36e-6  pd=10.76e-6
 xmsl0  trim_l0     lotrim0     ilo_l      gnd   sg13_hv_nmos  w=4e-6  l=0.5e-6  ng=1  as=1.36e-12  ad=1.36e-12  ps=8.68e-6  pd=8.68e-6
 xmll1  trim_l1     bias_gate   vdd        vdd   sg13_hv_pmos  w=20e-6  l=1e-6  ng=4  as=5.3e-12  ad=3.8e-12  ps=32.12e-6  pd=21.52e-6
 xmsl1  trim_l1     lotrim1     ilo_l      gnd   sg13_hv_nmos  w=4e-6  l=0.5e-6  ng=1  as=1.36e-12  ad=1.36e-12  ps=8.68e-6  pd=8.68e-6
 
-xmlu   ilo_u       bias_gate   vdd        vdd   sg13_hv_pmos  w=80e-6  l=1e-6  ng=16  as=16.7e-12  ad=15.2e-12  ps=96.68e-6  pd=86.08e-6
+xmlu   ilo_u       core_gate   vdd        vdd   sg13_hv_pmos  w=80e-6  l=1e-6  ng=16  as=16.7e-12  ad=15.2e-12  ps=96.68e-6  pd=86.08e-6
 xmlu0  trim_u0     bias_gate   vdd        vdd   sg13_hv_pmos  w=10e-6  l=1e-6  ng=2  as=3.4e-12  ad=1.9e-12  ps=21.36e-6  pd=10.76e-6
 xmsu0  trim_u0     lotrim0     ilo_u      gnd   sg13_hv_nmos  w=4e-6  l=0.5e-6  ng=1  as=1.36e-12  ad=1.36e-12  ps=8.68e-6  pd=8.68e-6
 xmlu1  trim_u1     bias_gate   vdd        vdd   sg13_hv_pmos  w=20e-6  l=1e-6  ng=4  as=5.3e-12  ad=3.8e-12  ps=32.12e-6  pd=21.52e-6

@@ -158,7 +158,78 @@ Row vcb_upper asks that no upper-quad HBT sees its collector more than
 bench gave -0.380 V at ff_cold, -0.327 V at tt and -0.169 V at ss_cold.
 Cause: vbu is a Vbe multiplier referenced to ground, so at -40 C it rises
 with Vbe while the load node falls with the 3.135 V rail. The fast corner
-adds the largest LO swing (0.45 V a side). Fix, not made yet: take a share
-of vbu from vdd, as the plan's section 3.1 suggests, so that the upper base
-and the collector loads move together, and then recheck vce_max at the top
-rail, where the same share raises the lower quad's Vce.
+adds the largest LO swing (0.45 V a side).
+
+Fix: both base nodes of the Vbe multipliers sink a current led by vdd, through
+mirrors weighted by each multiplier's top resistor, so that vbl and vbu each
+rise 0.18 V per volt of vdd and their spacing stays fixed. The multiplier
+ratios were cut to 1.23 and 2.16 Vbe, which lowers both biases by 0.11 to
+0.13 V at 3.135 V and -40 C and by about 0.05 V at tt. A share on vbu alone
+would have narrowed the spacing at the low rail and widened it at the top
+rail. The mixer bench at ss_cold, 3.135 V and -40 C
+(``signoff sim signoff/rusqa.toml mixer --corner ss_cold --at vdd=3.135
+--at temp=-40``) gave -0.038 V on the upper quad and a load drop of
+0.4015 V.
+
+1.10 Load drop margin taken by the lower quad bias
+--------------------------------------------------
+
+Lowering vbl by 0.11 V at 3.135 V and -40 C (section 1.9) cut the upper-quad
+load drop at ss_cold from 0.404 V to 0.4015 V against the 0.4 V row. Cause:
+the transconductor's collector sits one Vbe below vbl, so at the cold, slow
+corner its collector-base junction is about 0.3 V forward and the lower vbl
+pushes it further, which takes part of the mirror current out through the
+base. Fix: none needed for the row, which is met. Note that the load drop
+and the upper-quad Vcb pull vbl and vbu in opposite directions at the same
+condition. By hand estimate, 2 % more transconductor current would add
+8 mV of drop and take 8 mV of upper-quad Vcb.
+
+1.11 LO swing at the slow corners
+---------------------------------
+
+The LO swing at the quad bases, a side, is 0.41 V at tt, 0.26 V at ss_cold,
+0.19 V at ss_hot and 0.45 V at ff_cold, against a wish of 15 % about the tt
+value. The short runs below (the mixer for 1.6 ns at ss_hot, LO read over the
+last 0.4 ns, schematic) looked for the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the LO buffer
+     - Base, a side
+     - Collector, a side
+     - Quad bases, a side
+   * - none (tt for reference)
+     - 0.128 V
+     - 0.241 V
+     - 0.406 V
+   * - none
+     - 0.121 V
+     - 0.097 V
+     - 0.186 V
+   * - attenuator shunt 1.3 to 2.2 um, more drive
+     - 0.143 V
+     - 0.115 V
+     - 0.218 V
+   * - replica resistor 1.85 to 2.4 um, tail current up 19 %
+     - 0.118 V
+     - 0.107 V
+     - 0.205 V
+   * - tank inductors 22.5 to 19 pH
+     - 0.122 V
+     - 0.097 V
+     - 0.185 V
+
+Cause: at ss_hot the pair's collector swing is smaller than its base swing,
+and it follows the drive in proportion, while the tail current moves it by
+half its own change and the tank tuning not at all. The pair is therefore
+not switching fully. It is limited by the base current that the attenuator
+can supply at 78 GHz, so its output follows the HBT's current gain at the LO
+frequency, about fT / f, which falls with the slow HBT corner and with
+temperature. The same drive increase gave +10 % at ff_cold with the top
+rails (0.49 V) and +13 % at ss_cold (0.29 V), so it levels the corners only
+slightly and costs the upper-quad Vcb at ff_cold (about -0.31 V). A
+PTAT-weighted tail would help the hot corners by about half its current
+change and nothing at ss_cold. No change was kept. Holding the swing within
+15 % needs a buffer whose gain at 78 GHz does not rest on fT, for example a
+second stage or a swing-sensing loop that sets the tail current.
