@@ -228,8 +228,25 @@ can supply at 78 GHz, so its output follows the HBT's current gain at the LO
 frequency, about fT / f, which falls with the slow HBT corner and with
 temperature. The same drive increase gave +10 % at ff_cold with the top
 rails (0.49 V) and +13 % at ss_cold (0.29 V), so it levels the corners only
-slightly and costs the upper-quad Vcb at ff_cold (about -0.31 V). A
-PTAT-weighted tail would help the hot corners by about half its current
-change and nothing at ss_cold. No change was kept. Holding the swing within
-15 % needs a buffer whose gain at 78 GHz does not rest on fT, for example a
-second stage or a swing-sensing loop that sets the tail current.
+slightly.
+
+Fix kept: the attenuator's shunt resistors at 2.2 um (0.14 V a side at the
+bases) and the LO-buffer bias copied from the PTAT core instead of the bias
+sum, which gives the tail 17 % more current at 125 C and 9 % less at -40 C.
+Together they raised the swing at ss_hot to 0.24 V and moved ff_cold at
+3.135 V and -40 C from 0.443 to 0.462 V (short runs), which the vdd share of
+section 1.9 absorbs. The swing still spans about 2:1 over the corners.
+Holding it within 15 % needs a buffer whose gain at 78 GHz does not rest on
+fT, for example a second stage or a swing-sensing loop that sets the tail
+current.
+
+1.12 Highest Vce at the top rails
+---------------------------------
+
+The second-stage design review took the lower quad, at the upper LO peak, as the device
+that sets vce_max at ff_cold (1.38 V). The per-device probes of a short run
+at ff_cold with 3.465 V and 1.365 V show otherwise: the LO-buffer pairs reach
+1.384 V and the reference's xq2a 1.358 V, while the lower quads reach
+1.137 V, the upper quads 1.11 V and the transconductors 1.14 V. The vbu-vbl
+spacing therefore has about 0.36 V of Vce margin, and the top-rail limit
+rests on the LO buffers, whose Vce rises with the LO drive.
