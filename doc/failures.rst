@@ -250,3 +250,15 @@ at ff_cold with 3.465 V and 1.365 V show otherwise: the LO-buffer pairs reach
 1.137 V, the upper quads 1.11 V and the transconductors 1.14 V. The vbu-vbl
 spacing therefore has about 0.36 V of Vce margin, and the top-rail limit
 rests on the LO buffers, whose Vce rises with the LO drive.
+
+1.13 Conversion gain at ss_hot
+------------------------------
+
+The gain at ss_hot is 0.55 dB (I) and 0.89 dB (Q) on the first cut, against
+a design target of 3 dB at the worst corner. Raising the LO swing there from
+0.19 to 0.24 V a side (section 1.11) gave only 0.75 and 1.08 dB
+(``signoff sim signoff/rusqa.toml mixer --corner ss_hot --at vdd=3.135
+--at vlo=1.235 --at temp=125``). ss_cold reaches 5.4 dB with 0.26 V of
+swing, so most of the 4.6 dB lost at ss_hot does not come from the LO drive.
+It points to the core at 125 C and wcs (the transconductor's roll-off at
+156 GHz and the common-emitter pole). Not fixed. The row of 0 dB is met.
