@@ -166,10 +166,26 @@ rise 0.18 V per volt of vdd and their spacing stays fixed. The multiplier
 ratios were cut to 1.23 and 2.16 Vbe, which lowers both biases by 0.11 to
 0.13 V at 3.135 V and -40 C and by about 0.05 V at tt. A share on vbu alone
 would have narrowed the spacing at the low rail and widened it at the top
-rail. The mixer bench at ss_cold, 3.135 V and -40 C
-(``signoff sim signoff/rusqa.toml mixer --corner ss_cold --at vdd=3.135
---at temp=-40``) gave -0.038 V on the upper quad and a load drop of
-0.4015 V.
+rail. With the LO-buffer changes of section 1.11 in place, the mixer bench
+at 3.135 V and -40 C (``signoff sim signoff/rusqa.toml mixer --corner CORNER
+--at vdd=3.135 --at temp=-40``, vlo at the corner's value) gives the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper-quad lowest Vcb
+     - Load drop
+   * - tt
+     - -0.220 V
+     - 0.424 V
+   * - ss_cold
+     - -0.057 V
+     - 0.402 V
+   * - ff_cold
+     - -0.275 V
+     - 0.442 V
 
 1.10 Load drop margin taken by the lower quad bias
 --------------------------------------------------
