@@ -158,12 +158,128 @@ Row vcb_upper asks that no upper-quad HBT sees its collector more than
 bench gave -0.380 V at ff_cold, -0.327 V at tt and -0.169 V at ss_cold.
 Cause: vbu is a Vbe multiplier referenced to ground, so at -40 C it rises
 with Vbe while the load node falls with the 3.135 V rail. The fast corner
-adds the largest LO swing (0.45 V a side). Fix, not made yet: take a share
-of vbu from vdd, as the plan's section 3.1 suggests, so that the upper base
-and the collector loads move together, and then recheck vce_max at the top
-rail, where the same share raises the lower quad's Vce.
+adds the largest LO swing (0.45 V a side).
 
-1.10 CI beyond its processor budget
+Fix: both base nodes of the Vbe multipliers sink a current led by vdd, through
+mirrors weighted by each multiplier's top resistor, so that vbl and vbu each
+rise 0.18 V per volt of vdd and their spacing stays fixed. The multiplier
+ratios were cut to 1.23 and 2.16 Vbe, which lowers both biases by 0.11 to
+0.13 V at 3.135 V and -40 C and by about 0.05 V at tt. A share on vbu alone
+would have narrowed the spacing at the low rail and widened it at the top
+rail. With the LO-buffer changes of section 1.11 in place, the mixer bench
+at 3.135 V and -40 C (``signoff sim signoff/rusqa.toml mixer --corner CORNER
+--at vdd=3.135 --at temp=-40``, vlo at the corner's value) gives the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper-quad lowest Vcb
+     - Load drop
+   * - tt
+     - -0.220 V
+     - 0.424 V
+   * - ss_cold
+     - -0.057 V
+     - 0.402 V
+   * - ff_cold
+     - -0.275 V
+     - 0.442 V
+
+1.10 Load drop margin taken by the lower quad bias
+--------------------------------------------------
+
+Lowering vbl by 0.11 V at 3.135 V and -40 C (section 1.9) cut the upper-quad
+load drop at ss_cold from 0.404 V to 0.4015 V against the 0.4 V row. Cause:
+the transconductor's collector sits one Vbe below vbl, so at the cold, slow
+corner its collector-base junction is about 0.3 V forward and the lower vbl
+pushes it further, which takes part of the mirror current out through the
+base. Fix: none needed for the row, which is met. Note that the load drop
+and the upper-quad Vcb pull vbl and vbu in opposite directions at the same
+condition. By hand estimate, 2 % more transconductor current would add
+8 mV of drop and take 8 mV of upper-quad Vcb.
+
+1.11 LO swing at the slow corners
+---------------------------------
+
+The LO swing at the quad bases, a side, is 0.41 V at tt, 0.26 V at ss_cold,
+0.19 V at ss_hot and 0.45 V at ff_cold, against a wish of 15 % about the tt
+value. The short runs below (the mixer for 1.6 ns at ss_hot, LO read over the
+last 0.4 ns, schematic) looked for the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the LO buffer
+     - Base, a side
+     - Collector, a side
+     - Quad bases, a side
+   * - none (tt for reference)
+     - 0.128 V
+     - 0.241 V
+     - 0.406 V
+   * - none
+     - 0.121 V
+     - 0.097 V
+     - 0.186 V
+   * - attenuator shunt 1.3 to 2.2 um, more drive
+     - 0.143 V
+     - 0.115 V
+     - 0.218 V
+   * - replica resistor 1.85 to 2.4 um, tail current up 19 %
+     - 0.118 V
+     - 0.107 V
+     - 0.205 V
+   * - tank inductors 22.5 to 19 pH
+     - 0.122 V
+     - 0.097 V
+     - 0.185 V
+
+Cause: at ss_hot the pair's collector swing is smaller than its base swing,
+and it follows the drive in proportion, while the tail current moves it by
+half its own change and the tank tuning not at all. The pair is therefore
+not switching fully. It is limited by the base current that the attenuator
+can supply at 78 GHz, so its output follows the HBT's current gain at the LO
+frequency, about fT / f, which falls with the slow HBT corner and with
+temperature. The same drive increase gave +10 % at ff_cold with the top
+rails (0.49 V) and +13 % at ss_cold (0.29 V), so it levels the corners only
+slightly.
+
+Fix kept: the attenuator's shunt resistors at 2.2 um (0.14 V a side at the
+bases) and the LO-buffer bias copied from the PTAT core instead of the bias
+sum, which gives the tail 17 % more current at 125 C and 9 % less at -40 C.
+Together they raised the swing at ss_hot to 0.24 V and moved ff_cold at
+3.135 V and -40 C from 0.443 to 0.462 V (short runs), which the vdd share of
+section 1.9 absorbs. The swing still spans about 2:1 over the corners.
+Holding it within 15 % needs a buffer whose gain at 78 GHz does not rest on
+fT, for example a second stage or a swing-sensing loop that sets the tail
+current.
+
+1.12 Highest Vce at the top rails
+---------------------------------
+
+The second-stage design review took the lower quad, at the upper LO peak, as the device
+that sets vce_max at ff_cold (1.38 V). The per-device probes of a short run
+at ff_cold with 3.465 V and 1.365 V show otherwise: the LO-buffer pairs reach
+1.384 V and the reference's xq2a 1.358 V, while the lower quads reach
+1.137 V, the upper quads 1.11 V and the transconductors 1.14 V. The vbu-vbl
+spacing therefore has about 0.36 V of Vce margin, and the top-rail limit
+rests on the LO buffers, whose Vce rises with the LO drive.
+
+1.13 Conversion gain at ss_hot
+------------------------------
+
+The gain at ss_hot is 0.55 dB (I) and 0.89 dB (Q) on the first cut, against
+a design target of 3 dB at the worst corner. Raising the LO swing there from
+0.19 to 0.24 V a side (section 1.11) gave only 0.75 and 1.08 dB
+(``signoff sim signoff/rusqa.toml mixer --corner ss_hot --at vdd=3.135
+--at vlo=1.235 --at temp=125``). ss_cold reaches 5.4 dB with 0.26 V of
+swing, so most of the 4.6 dB lost at ss_hot does not come from the LO drive.
+It points to the core at 125 C and wcs (the transconductor's roll-off at
+156 GHz and the common-emitter pole). Not fixed. The row of 0 dB is met.
+
+1.14 CI beyond its processor budget
 -----------------------------------
 
 A whole CI run took about 340 CPU-minutes, near 170 minutes of wall time on
@@ -189,7 +305,7 @@ periods of a 1 ns run, within 6.3 % of the 2 to 3 ns average on five fixed
 seeds. make typ pins the tt conditions so that it makes one run, not
 three.
 
-1.11 make typ failed on a fresh clone
+1.15 make typ failed on a fresh clone
 -------------------------------------
 
 make typ ended with "1 of 1 runs printed no cg_i_db". Cause: the mixer deck
@@ -200,7 +316,7 @@ inside the deck's control block (vce_max_v, vcb_min_v, vcb_lower_min_v,
 lobuf_vcb_min_v), and make typ prints signoff's own row lines with no
 parser of its output. CI runs make typ.
 
-1.12 Start-up compared against a run at the same instant
+1.16 Start-up compared against a run at the same instant
 --------------------------------------------------------
 
 The startup bench read a ramped run and a forced-on run, both at 3 us, and
