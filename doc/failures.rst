@@ -278,3 +278,17 @@ a design target of 3 dB at the worst corner. Raising the LO swing there from
 swing, so most of the 4.6 dB lost at ss_hot does not come from the LO drive.
 It points to the core at 125 C and wcs (the transconductor's roll-off at
 156 GHz and the common-emitter pole). Not fixed. The row of 0 dB is met.
+
+1.14 Upper-quad Vcb at the highest LO trim code
+-----------------------------------------------
+
+``make trimcode`` runs a copy of the mixer bench with both trim pins on vdd
+(code 11, 1.1 of nominal LO-buffer bias). A short run of that copy at
+ff_cold, 3.135 V and -40 C (3 ns, stress read over the last 1 ns) gave
+-0.306 V on the upper quad, with 0.486 V of LO a side at the lower quads,
+where the default code gives -0.285 V in the same short run and -0.275 V in
+the mixer bench. Cause: the code raises the swing at ff_cold by about 5 %,
+and the upper-quad Vcb follows the swing one for one. The row is run at the
+default code only, so it stays met, but code 11 has no margin at ff_cold.
+At the top rails (3.465 V, 1.365 V) the same copy of the mixer bench gave
+1.398 V highest Vce at ff_cold, within the 1.5 V row.
