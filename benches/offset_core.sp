@@ -5,16 +5,19 @@
 * ------------------------------------------------------------------------------
 * Block run of the core with its bias from the reference, RF off. The LO is
 * applied at the quad bases about vbl and vbu with the swing of the whole
-* mixer at tt, the upper LO lagging the lower by lo_lag degrees, the
+* mixer at tt. At 78 GHz the upper LO lags the lower by 150 degrees, the
 * conversion peak of the core with ideal LO. The run is made at 78 GHz and at
 * 7.8 GHz on the same seeds: a term from junction capacitance falls tenfold,
 * a DC term stays. The differential load voltage is averaged over 0.687 to
 * 1.2 ns (40 LO periods at 78 GHz, 4 at 7.8 GHz). The differential LO-rate
 * current into the upper quads' emitters at the cei and ceq ports is read
-* from the device currents over the same window.
+* from the device currents over the same window, as its part in phase with
+* the lower LO voltage and its part 90 degrees ahead (a capacitive current).
+* The upper LO keeps a fixed delay of 2.14 ps (60 degrees at 78 GHz) beyond
+* its quarter period, so it lags by 96 degrees at 7.8 GHz.
 
 .param vdd=3.3 vlo=1.3
-.param flo=78g lo_lag=150
+.param flo=78g
 .param swing_lower=0.41 swing_upper=0.38
 .param tmax={0.1p*78g/flo}
 .csparam flo={flo}
@@ -39,8 +42,8 @@ rleq   ief_q 0 1k
 
 vlp    lol_p vbl sin(0 {swing_lower} {flo} 0 0 0)
 vln    lol_n vbl sin(0 {swing_lower} {flo} 0 0 180)
-vup    lou_p vbu sin(0 {swing_upper} {flo} 0 0 {-lo_lag})
-vun    lou_n vbu sin(0 {swing_upper} {flo} 0 0 {180-lo_lag})
+vup    lou_p vbu sin(0 {swing_upper} {flo} 0 0 {-90-60*flo/78g})
+vun    lou_n vbu sin(0 {swing_upper} {flo} 0 0 {90-60*flo/78g})
 
 rtip   rfi_p tip 50
 ctip   tip 0 1p
@@ -92,10 +95,18 @@ meas tran si_int integ si from=0.68718n to=1.2n
 meas tran cq_int integ cq from=0.68718n to=1.2n
 meas tran sq_int integ sq from=0.68718n to=1.2n
 let window = 1.2e-9-0.68718e-9
-let lo_current_i = 2e6/window*sqrt(ci_int^2+si_int^2)
-let lo_current_q = 2e6/window*sqrt(cq_int^2+sq_int^2)
+let lead_i = 2e6/window*ci_int
+let phase_i = 2e6/window*si_int
+let lead_q = 2e6/window*cq_int
+let phase_q = 2e6/window*sq_int
+let lo_current_i = sqrt(lead_i^2+phase_i^2)
+let lo_current_q = sqrt(lead_q^2+phase_q^2)
 echo "ce_lo_ua_i = $&lo_current_i"
 echo "ce_lo_ua_q = $&lo_current_q"
+echo "ce_lead_ua_i = $&lead_i"
+echo "ce_inphase_ua_i = $&phase_i"
+echo "ce_lead_ua_q = $&lead_q"
+echo "ce_inphase_ua_q = $&phase_q"
 .endc
 
 .end
