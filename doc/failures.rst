@@ -143,12 +143,11 @@ gave 4.8 to 72.0 mV for the worse channel of each sample, 26 of the 30
 above 10 mV. The plan budgets 3 mV sigma (2.0 mV from the upper quads,
 1.3 mV from the followers, 1.5 mV from the loads), and the followers alone
 were measured at 1.23 mV sigma, so most of the offset comes from elsewhere.
-The per-term breakdown run that would name the cause is not made yet. The
-suspects are the LO path, where Vbe mismatch in the four-instance upper
-switches shifts the duty cycle at a swing of only 0.38 V, and the
-rectified 2 f_LO ripple at the transconductor collectors, which mismatch
-turns into a differential DC term. The row stays on the pending list with
-its worst figure.
+The breakdown by device group (``make offset-breakdown``) and the block
+runs of the core in 1.10 name the cause: LO-rate current from mismatched
+junction capacitance in the switching quads, which the upper quad
+rectifies. The attempts to reduce it are in 1.11. The row stays on the
+pending list with its worst figure.
 
 1.9 Upper-quad collector-base forward bias at the low rail and cold
 -------------------------------------------------------------------
@@ -162,3 +161,95 @@ adds the largest LO swing (0.45 V a side). Fix, not made yet: take a share
 of vbu from vdd, as the plan's section 3.1 suggests, so that the upper base
 and the collector loads move together, and then recheck vce_max at the top
 rail, where the same share raises the lower quad's Vce.
+
+1.10 IF offset from LO feedthrough in the quads
+-----------------------------------------------
+
+The offset is made in the switching quads. ``make offset-breakdown`` runs
+the offset bench on copies of the netlists under build/breakdown, in which
+the kit's per-instance mismatch switch (mm_ok = 0) is set on every device
+except one group, so that each group's spread is seen alone. It uses
+benches/offset_short.sp, which stops at 1.2 ns and averages over the last
+31 LO periods. On seeds 1 and 2 with full mismatch it gave -1.62 and
+-19.08 mV, and -26.08 and -17.67 mV, against -1.20 and -18.89 mV, and
+-25.96 and -18.13 mV from the 3 ns offset bench
+(``signoff sim signoff/rusqa.toml offset_short --corner tt --samples 3``
+and ``signoff sim signoff/rusqa.toml offset --corner tt --samples 2``).
+Note that the kit draws no random number for an instance whose switch is
+off, so a seed draws different values for a group alone than in the whole
+mixer. The groups' rms values add as variances, while the values of one
+seed do not add.
+
+The table below is from ``make offset-breakdown SAMPLES=5 JOBS=1`` (seeds 1
+to 5, tt, schematic). A group's line count is the number of kit instance
+lines in the netlists, each of the core's lines being used by both channels.
+
+BREAKDOWN_TABLE
+
+The core alone was then run with its bias from the reference and ideal LO
+sources at the quad bases (the offcore block run, benches/offset_core.sp,
+``signoff sim signoff/rusqa.toml offcore --corner tt --samples 8 --at
+flo=...``), at 78 GHz and at 7.8 GHz on seeds 1 to 8. The upper LO keeps a
+quarter period plus a fixed 2.14 ps behind the lower one, which is the
+conversion peak of the core at 78 GHz (150 degrees) and 96 degrees at
+7.8 GHz. The run also reads the differential LO-rate current into the
+upper quads' emitters at the cei and ceq ports, split into its part in
+phase with the lower LO voltage and its part 90 degrees ahead of it.
+Values are rms over the 8 seeds and both channels, the offset per channel.
+The third row comes from an earlier form of the deck that held the upper
+LO 150 degrees behind at both frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Offset rms, I and Q (mV)
+     - Worst (mV)
+     - ce current ahead of the LO (uA rms)
+     - ce current in phase (uA rms)
+   * - 78 GHz, upper 150 degrees behind
+     - 28.8, 27.2
+     - 54.7
+     - 169
+     - 199
+   * - 7.8 GHz, upper 96 degrees behind
+     - 5.5, 4.6
+     - 10.1
+     - 24
+     - 151
+   * - 7.8 GHz, upper 150 degrees behind
+     - 18.0, 15.7
+     - 31.8
+     - 25
+     - 150
+
+The current ahead of the LO falls by a factor of 7 for a tenth of the
+frequency, so it is a capacitive current, from the spread of the
+switches' junction capacitances (the kit's 10 % area draw scales them).
+The current in phase with the LO hardly changes with frequency. It comes
+from the spread of the switching curves and of the transconductor
+currents. Most of the offset at 78 GHz depends on frequency: at 7.8 GHz,
+with the same switching phases, only 5 mV rms is left.
+
+A least-squares fit of the 78 GHz offsets against the two parts gives
+-0.065 mV per uA of the part ahead of the LO and -0.115 mV per uA of the
+part in phase, with 10.8 mV rms left over (against 27.9 mV). So the upper
+quad rectifies the LO-rate current at its emitters along the phase of its
+own base LO, 150 degrees behind the lower LO, with close to the full-wave
+factor R_L x 2/pi (0.13 mV per uA). A current that follows the lower
+switches arrives about 60 degrees late, as the signal does, and is
+rejected because the upper LO is aligned in quadrature with it. A
+capacitive current from the lower switches' collector-base junctions leads
+the lower LO by 90 degrees less the common-emitter lag, which puts it 222
+degrees from the upper LO, so 74 % of it is rectified. Without any lag it
+would sit exactly in anti-phase with the upper LO and be rectified
+entirely, so a smaller lag at the common-emitter node cannot lower this
+term. The third row shows the same projection at 7.8 GHz: moving the upper
+LO 54 degrees away from the signal's quadrature raises the offset from 5
+to 17 mV rms, because the in-phase current is then rectified too.
+
+A signal current and an LO-rate feedthrough current at the common-emitter
+node have the same frequency, so no filter at that node can separate them.
+The term scales with the load (and so with the gain), with the LO swing
+and with the spread of a switch's collector-base capacitance, which grows
+with the square root of its instance count.
