@@ -118,6 +118,29 @@ aligned null.
      - not printed by the phase bench
      - 19.2 dB (I), 19.3 dB (Q): 6.68 dB at 90 degrees, -12.49 dB at 0
        degrees, so more LO-buffer current does not deepen the null
+   * - 4
+     - as attempt 2 with a 270 pH inductor (models/ind.sp) between cei_p
+       and cei_n and another between ceq_p and ceq_n, resonating the
+       differential common-emitter capacitance (about 15 fF) at 78 GHz,
+       and the LO alignment section cut from 50 to 32 degrees for the
+       17.7 degrees of lag that it removes
+     - 0.40 V a side (unchanged path)
+     - 9.8 dB (I), gain 5.40 dB (I) and 5.25 dB (Q) at 90 degrees
+   * - 5
+     - as attempt 2 with the lower-quad collector-base margin raised by
+       60 mV: vbl lowered by 60 mV at tt (xrla in the reference from
+       l=66.2e-6 to l=60.8e-6, 17.2 to 15.8 kohm), so the spacing vbu - vbl
+       grows from 0.96 to 1.02 V
+     - 0.40 V a side (unchanged path)
+     - 19.2 dB (I), gain 6.67 dB (I) and 6.53 dB (Q) at 90 degrees, so
+       the margin does not deepen the null
+
+Attempts 4 and 5 were run with the inphase bench on copies of the
+netlists under build/scratch (``signoff sim CONFIG inphase --corner tt``,
+with CONFIG the copied configuration), gain at 90 degrees over gain at 0
+degrees. Neither null was re-centred with the fine sweep, because one phase
+run takes about 20 minutes on the shared machine, so each figure is the
+rejection at the unchanged 0-degree point.
 
 Analysis. With soft switching each quad multiplies by a near-sinusoid, and
 the 2 f_LO term of sin(x) sin(x - phi) does not depend on phi, so the null
@@ -133,6 +156,30 @@ wave. The common-emitter node is a pole at 296 GHz (cepole run), so the
 234 and 390 GHz products reach the upper quad 41 degrees and more late,
 which bounds the null's depth, as the plan's section 3.2 foresaw. The row
 stays on the pending list with its best figure, 19.2 dB.
+
+Neither of the two levers named by the plan deepens the null. The shunt
+inductors of attempt 4 lead the 78 GHz product and leave most of the lag
+at 234 and 390 GHz. The cepole block run with a differential inductor
+across the cei ports (``signoff sim`` on a copied configuration, tt,
+``--at lpk=30p,50p,80p,120p,200p``) gives, at 200 pH, -6.6, 36.6 and 46.1
+degrees of lag at 78, 234 and 390 GHz, against 17.7 and 41.2 degrees at 78
+and 234 GHz without it. The LO alignment corrects a pure delay, a lag in
+proportion to frequency, and the lag at 234 GHz departs from three times
+the lag at 78 GHz by -12 degrees without the inductor and by +56 degrees
+with it. Shunt peaking therefore moves the node further from a delay, and
+it cost 1.2 dB of gain. Only a series element between the lower quad's
+collectors and the upper quad's emitters could take the node capacitance
+out of the path, and it would have to be drawn inside the core.
+
+The larger spacing of attempt 5 does not sharpen the switching either. The
+switching block run at vbu of 2.50, 2.56, 2.62 and 2.68 V with vbl at
+1.54 V (``signoff sim signoff/rusqa.toml switching --corner tt --at
+vbu=2.50,2.56,2.62,2.68``) gives 14.18, 14.23, 14.27 and 14.31 dB at 0.40 V,
+so a wider spacing hardly sharpens the curve, and the transient of
+attempt 5 agrees. The collector-base forward bias of the lower switch is
+therefore not what softens the switching. The switches' emitter and base
+resistance remain as the cause, and the depth rises only with the swing at
+the switching junctions.
 
 1.8 IF offset far above its budget
 ----------------------------------
@@ -184,7 +231,64 @@ The table below is from ``make offset-breakdown SAMPLES=5 JOBS=1`` (seeds 1
 to 5, tt, schematic). A group's line count is the number of kit instance
 lines in the netlists, each of the core's lines being used by both channels.
 
-BREAKDOWN_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Instance lines
+     - rms I (mV)
+     - rms Q (mV)
+     - Worst (mV)
+   * - lower-quad HBTs
+     - 16
+     - 19.3
+     - 7.3
+     - 36.2
+   * - upper-quad HBTs
+     - 16
+     - 6.6
+     - 12.2
+     - 18.7
+   * - transconductor HBTs
+     - 8
+     - 1.4
+     - 0.6
+     - 2.3
+   * - load resistors
+     - 2
+     - 1.2
+     - 1.2
+     - 2.0
+   * - IF followers (HBTs, resistors, sinks)
+     - 37
+     - 1.5
+     - 0.7
+     - 2.1
+   * - LO buffers
+     - 24
+     - 0.0
+     - 0.0
+     - 0.0
+   * - reference
+     - 58
+     - 0.0
+     - 0.0
+     - 0.0
+   * - everything else (mirrors, degeneration, IF caps, couplers, matches, alignment)
+     - 22
+     - 0.1
+     - 0.2
+     - 0.3
+   * - all devices
+     - 183
+     - 13.7
+     - 16.7
+     - 26.1
+   * - root sum of squares of the single groups
+     - 
+     - 20.5
+     - 14.3
+     - 
 
 The core alone was then run with its bias from the reference and ideal LO
 sources at the quad bases (the offcore block run, benches/offset_core.sp,
@@ -253,3 +357,38 @@ node have the same frequency, so no filter at that node can separate them.
 The term scales with the load (and so with the gain), with the LO swing
 and with the spread of a switch's collector-base capacitance, which grows
 with the square root of its instance count.
+
+1.11 Offset reduction attempts
+------------------------------
+
+Each attempt below keeps every row's limit. The figures are the worse
+channel's worst and the rms per channel over the seeds named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Run
+     - Offset
+   * - 1
+     - 270 pH inductor between cei_p and cei_n and between ceq_p and
+       ceq_n, upper LO moved 17.7 degrees earlier for the lag that it
+       removes
+     - offcore block run with the inductors (build/scratch/offcore_l.sp),
+       seeds 1 to 8, 78 GHz
+     - worst 45.4 mV, rms 26.3 mV (I) and 24.6 mV (Q), against 54.7, 28.8
+       and 27.2 mV without them
+   * - 2
+     - lower-quad collector-base margin 60 mV larger, vbl lowered (the
+       change of attempt 5 in 1.7)
+     - offset_short bench on the copied netlists, seeds 1 to 4
+     - worst 26.0 mV, rms 15.0 mV (I) and 18.4 mV (Q), against 26.1, 15.1
+       and 18.6 mV for the same seeds unchanged (the all line of the
+       breakdown run)
+   * - 3
+     - OFFSET3_CHANGE
+     - OFFSET3_RUN
+     - OFFSET3_RESULT
+
+OFFSET_ANALYSIS
