@@ -142,6 +142,13 @@ degrees. Neither null was re-centred with the fine sweep, because one phase
 run takes about 20 minutes on the shared machine, so each figure is the
 rejection at the unchanged 0-degree point.
 
+The change of attempt 5 was checked for vce_max at ff_cold (3.465 V and
+1.365 V) with a 2 ns copy of the mixer bench whose stress probes read 1 to
+2 ns. The spacing grew from 0.974 to 1.036 V (vbl 1.641 to 1.578 V, vbu
+2.614 V). The highest Vce stayed at 1.384 V, in the LO buffers, the lower
+quad's highest rose from 1.137 to 1.199 V and the transconductor's fell
+from 1.144 to 1.081 V, all under the 1.5 V limit.
+
 Analysis. With soft switching each quad multiplies by a near-sinusoid, and
 the 2 f_LO term of sin(x) sin(x - phi) does not depend on phi, so the null
 at the in-phase LO fills in. The depth rises with the swing at the
@@ -375,10 +382,12 @@ channel's worst and the rms per channel over the seeds named.
      - 270 pH inductor between cei_p and cei_n and between ceq_p and
        ceq_n, upper LO moved 17.7 degrees earlier for the lag that it
        removes
-     - offcore block run with the inductors (build/scratch/offcore_l.sp),
-       seeds 1 to 8, 78 GHz
+     - offcore block run on a copy of its deck with the inductors across
+       the cei and ceq ports, seeds 1 to 8, 78 GHz
      - worst 45.4 mV, rms 26.3 mV (I) and 24.6 mV (Q), against 54.7, 28.8
-       and 27.2 mV without them
+       and 27.2 mV without them. In the whole mixer (offset_short bench on
+       the copied netlists of in-phase attempt 4, seeds 1 to 3): worst
+       24.2 mV, rms 14.2 and 18.4 mV, against 26.1, 15.3 and 17.3 mV
    * - 2
      - lower-quad collector-base margin 60 mV larger, vbl lowered (the
        change of attempt 5 in 1.7)
@@ -387,8 +396,21 @@ channel's worst and the rms per channel over the seeds named.
        and 18.6 mV for the same seeds unchanged (the all line of the
        breakdown run)
    * - 3
-     - OFFSET3_CHANGE
-     - OFFSET3_RUN
-     - OFFSET3_RESULT
+     - core only: load halved to 102 ohm (xrlp and xrln w=16e-6), eight
+       transconductor instances a side with 5 ohm degeneration (xrep and
+       xren w=40e-6), so the side current doubles to 5 mA through the
+       unchanged 40 ohm mirror, and IF caps doubled (w=l=25.4e-6)
+     - offcore block run on copied netlists, seeds 1 to 8, 78 GHz, upper
+       LO still 150 degrees behind
+     - worst 13.4 mV, rms 7.8 mV (I) and 6.7 mV (Q), against 54.7, 28.8
+       and 27.2 mV
 
-OFFSET_ANALYSIS
+Attempts 1 and 2 leave the offset where it was, as 1.10 predicts. The
+lower quad's capacitive feedthrough is rectified whatever the lag at the
+common-emitter node, and a wider spacing barely changes the collector-base
+capacitance. The offset falls only where the same gain is reached with a
+smaller load, because the feedthrough current depends on the switches and
+the LO and not on the signal current. Attempt 3 does that in the core,
+which is reported for the drawn core and not changed in cells/. Its
+conversion gain, corners and headroom are not checked yet. The row stays
+on the pending list with its worst figure, 72.0 mV.
