@@ -297,6 +297,13 @@ lines in the netlists, each of the core's lines being used by both channels.
      - 14.3
      - 
 
+The two quads carry the offset, as the first breakdown on 8 seeds had
+found. The LO buffers and the reference add nothing, because with matched
+quads an LO or bias error is the same on both sides. Five seeds give each
+rms to about 30 %. The run took 81 CPU-minutes (1.8 a sample on the
+shared machine), so the default of 30 seeds for every group takes about
+8 CPU-hours.
+
 The core alone was then run with its bias from the reference and ideal LO
 sources at the quad bases (the offcore block run, benches/offset_core.sp,
 ``signoff sim signoff/rusqa.toml offcore --corner tt --samples 8 --at
