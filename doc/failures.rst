@@ -410,7 +410,10 @@ channel's worst and the rms per channel over the seeds named.
      - offcore block run on copied netlists, seeds 1 to 8, 78 GHz, upper
        LO still 150 degrees behind
      - worst 13.4 mV, rms 7.8 mV (I) and 6.7 mV (Q), against 54.7, 28.8
-       and 27.2 mV
+       and 27.2 mV. The whole mixer with this core (mixer bench on
+       the copied netlists, tt) gave 0.88 dB (I) and 1.26 dB (Q) of gain,
+       5.7 dB below the present core and under the 3 dB row, so the
+       offset fell by about 6 dB at equal gain, close to the halved load
 
 Attempts 1 and 2 leave the offset where it was, as 1.10 predicts. The
 lower quad's capacitive feedthrough is rectified whatever the lag at the
@@ -418,6 +421,9 @@ common-emitter node, and a wider spacing barely changes the collector-base
 capacitance. The offset falls only where the same gain is reached with a
 smaller load, because the feedthrough current depends on the switches and
 the LO and not on the signal current. Attempt 3 does that in the core,
-which is reported for the drawn core and not changed in cells/. Its
-conversion gain, corners and headroom are not checked yet. The row stays
-on the pending list with its worst figure, 72.0 mV.
+which is reported for the drawn core and not changed in cells/. As tried
+it loses 5.7 dB of gain, because eight transconductor instances double
+the input capacitance that the RF match was tuned for, so the match and
+the LO alignment would have to be redone before its offset can be judged
+at the gain rows' limits. The row stays on the pending list with its worst
+figure, 72.0 mV.
