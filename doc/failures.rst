@@ -422,7 +422,7 @@ capacitance. The offset falls only where the same gain is reached with a
 smaller load, because the feedthrough current depends on the switches and
 the LO and not on the signal current. Attempt 3 does that in the core,
 which is reported for the drawn core and not changed in cells/. As tried
-it loses 5.7 dB of gain, because eight transconductor instances double
+it loses 5.7 dB of gain, most likely because eight transconductor instances double
 the input capacitance that the RF match was tuned for, so the match and
 the LO alignment would have to be redone before its offset can be judged
 at the gain rows' limits. The row stays on the pending list with its worst
