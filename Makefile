@@ -13,8 +13,11 @@ CROSSED := x_slow_fastpass_hot,x_slow_fastpass_cold,x_fast_slowpass_cold,x_fast_
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PHASES  := 0,30,60,90,120,150,180,210,240,270,300,330,360
 FINE    := -6,-4,-2,0,2,4,6
+SAMPLES ?= 30
+JOBS    ?= 2
+GROUPS  ?= lower,upper,gm,loads,followers,lobuf,ref,other,all
 
-.PHONY: typ phase corners signoff crossings bandedges trimcode test probes gds layout lvs pex picture model datasheet
+.PHONY: typ phase corners signoff crossings bandedges trimcode offset-breakdown test probes gds layout lvs pex picture model datasheet
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -26,6 +29,9 @@ typ: probes
 phase: probes
 	$(PYTHON) -m rusqa.sweep --config $(CONFIG) --coarse $(PHASES) --fine=$(FINE) \
 	    --csv doc/phase_tt.csv --png doc/phase_tt.png
+
+offset-breakdown:
+	$(PYTHON) -m rusqa.breakdown --samples $(SAMPLES) --jobs $(JOBS) --groups $(GROUPS)
 
 corners: probes
 	signoff run $(CONFIG)
