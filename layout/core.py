@@ -20,10 +20,9 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 
 CUT       = 0.19                # via size, all lower vias
 WIRE      = 0.3                 # stubs and tracks
-TRACK     = 0.2                 # emitter node tracks, kept narrow
 PITCH     = 0.8                 # track pitch in the RF and IF channels
 COLUMN    = 6.7                 # HBT pitch, cells abut on pSD
-ROW_PITCH = 7.6                 # HBT rows, origin to origin
+ROW_PITCH = 7.11                # HBT rows, cells abut
 SPINE     = 3.0                 # half width of the LO spine
 
 # pins of the npn13G2 cell, from its origin
@@ -53,6 +52,7 @@ class Side:
     """One channel's frame: the I channel left of the spine, Q its mirror image."""
 
     def __init__(self, mirror):
+        self.mirror = mirror
         self.trans = pya.DTrans(pya.DTrans.M90) if mirror else pya.DTrans()
         self.cuts = {}
 
@@ -103,42 +103,64 @@ def pcell(name, **values):
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
+# Each channel is a block of four HBT columns beside the LO spine. Rows 0 to 7
+# alternate lower and upper quad cells, so that every upper switch sits on the
+# lower one that feeds it. Rows -1 and -2 hold the transconductor.
 
-def column(k):
-    return -(SPINE + COLUMN / 2 + (15 - k) * COLUMN)
+def column(c):
+    return -(SPINE + COLUMN / 2 + c * COLUMN)
+
+
+def row(k):
+    return Y_ARRAY + k * ROW_PITCH
 
 
 Y_GND   = 1.0
 Y_RES   = 4.5
-Y_GM    = 26.0
-Y_LOWER = Y_GM + ROW_PITCH
-Y_UPPER = Y_LOWER + ROW_PITCH
-Y_LOAD  = Y_UPPER + CELL_TOP + 3.2
-Y_VDD   = Y_LOAD + 7.6
-X_OUTER = column(0) - COLUMN / 2 - 1.2
-TWIST   = (column(7) + column(8)) / 2
-TAPS    = [column(k) + COLUMN / 2 for k in (1, 5, 9, 13)]
+Y_ARRAY = 24.0 + 2 * ROW_PITCH
+Y_BIAS  = Y_RES + 4.0
 
+# track offsets from a cell's origin
+NEAR, FAR      = -1.14, -1.94     # LO pairs, cells of columns 0-1 and 2-3
+LOW_TRACK      = -2.74            # cg in quad rows, eg_p in transconductor rows
+HIGH_TRACK     = 2.73             # eg_n in transconductor rows
+TOP, TOP_SHIFT = 1.13, 1.93       # collectors
 
-def channel_tracks(y_row_above):
-    """Tracks run over the cells of two rows: the LO pair under the upper row's bases, then the
-    emitter-node pair over the lower row's collectors, each pair spread to keep its coupling low."""
-    y_row_below = y_row_above - ROW_PITCH
-    return [y_row_above - 1.9, y_row_above - 3.1, y_row_below + 3.3, y_row_below + 1.9]
+# common-emitter lines, one per column and half, and their links mid-array
+CE_LINE = -1.2
+Y_LINK_LOW  = row(3) + 2.5
+Y_LINK_HIGH = row(4) + 2.5
+X_LINK_P = column(1) - COLUMN / 2
+X_LINK_N = X_LINK_P - PITCH
+X_CG = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
+X_EDGE = column(3) - COLUMN / 2
+X_IF = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
 
+# LO risers on the spine, global x; each net sees the same crossings over both channels
+RISER = {"lol_p": -2.1, "lou_n": -0.7, "lou_p": 0.7, "lol_n": 2.1}
 
-NODE_N, NODE_P = 2, 3
-CG = channel_tracks(Y_LOWER)
-CE = channel_tracks(Y_UPPER)
-RF = [Y_GM + CELL_BOTTOM - 0.5 - i * PITCH for i in range(6)]
-IF = [Y_UPPER + CELL_TOP + 0.5 + i * PITCH for i in range(2)]
+# transconductor nets down the spine edge, channel x
+X_DOWN = {"rf_p": -0.5, "rf_n": -1.3, "eg_p": -2.1, "eg_n": -2.9}
 
-# switch order of one quad: each switch's four instances share the centroid
-QUAD = "abcddcbaabcddcba"
-GM   = "pnnppnnp"
+BLOCK = {net: row(-2) + CELL_BOTTOM - 0.6 - i * PITCH
+         for i, net in enumerate(("eg_p", "eg_n", "rf_p", "rf_n", "ibias", "em"))}
+IF = [row(7) + CELL_TOP + 0.5 + i * PITCH for i in range(2)]
+Y_LOAD = IF[1] + 1.9
+Y_VDD  = Y_LOAD + 7.6
 
-# each switch: collector side, LO side, emitter track
-SWITCH = {"a": ("p", "p", NODE_P), "b": ("n", "n", NODE_P), "c": ("p", "n", NODE_N), "d": ("n", "p", NODE_N)}
+# Each switch's four cells share the array centre: the lower quad has a and c
+# (ce_p) and b and d (ce_n) in diagonal 2 x 2 blocks, the upper quad follows.
+LOWER = ["aabb", "ccdd", "ddcc", "bbaa"]
+UPPER = ["aacc", "bbdd", "ddbb", "ccaa"]
+GM    = {-1: "ppnn", -2: "nnpp"}
+
+# collector, base, emitter of each switch
+LOWER_NETS = {"a": ("ce_p", "lol_p", "cg_p"), "b": ("ce_n", "lol_n", "cg_p"),
+              "c": ("ce_p", "lol_n", "cg_n"), "d": ("ce_n", "lol_p", "cg_n")}
+UPPER_NETS = {"a": ("if_p", "lou_p", "ce_p"), "b": ("if_n", "lou_n", "ce_p"),
+              "c": ("if_p", "lou_n", "ce_n"), "d": ("if_n", "lou_p", "ce_n")}
+
+LO_TRACKS = {net: [] for net in RISER}
 
 # ------------------------------------------------------------------------------
 # Kit devices
@@ -153,21 +175,22 @@ mirror_cap  = pcell("cmim", w="10u", l="10u")
 tap         = pcell("ptap1", w="1u", l="1u")
 
 
-def hbt(side, x, y, collector, base, emitter):
-    """One npn13G2 with its collector stub up and base and emitter stubs down, to Metal4 tracks."""
+def hbt(side, x, y):
+    """One npn13G2 with collector and base stacked to Metal3 and the emitter to Metal3."""
     side.place(npn, x, y)
-    cx, cy = x + PIN_C[0], y + PIN_C[1]
-    bx, by = x + PIN_B[0], y + PIN_B[1]
-    ex, ey = x + PIN_E[0], y + PIN_E[1]
-    for px, py in ((cx, cy), (bx, by)):
+    for px, py in ((x + PIN_C[0], y + PIN_C[1]), (x + PIN_B[0], y + PIN_B[1])):
         side.cut(VIA[1], px, py)
         side.box(METAL[2], px - 0.4, py - 0.1, px + 0.4, py + 0.1)
         side.cut(VIA[2], px, py)
+        side.box(METAL[3], px - 0.15, py - 0.3, px + 0.15, py + 0.3)
+    ex, ey = x + PIN_E[0], y + PIN_E[1]
     side.cut(VIA[2], ex, ey)
-    for px, py, track in ((cx, cy, collector), (bx, by, base), (ex, ey, emitter)):
-        if track is not None:
-            side.wire(3, px, py, px, track)
-            side.cut(VIA[3], px, track)
+    side.box(METAL[3], ex - 0.15, ey - 0.3, ex + 0.15, ey + 0.3)
+
+
+def stub(side, x, y_from, y_to):
+    side.wire(3, x, y_from, x, y_to)
+    side.cut(VIA[3], x, y_to)
 
 
 def resistor_ends(side, cell, x, y, far, near, spots=1, shift=0.0):
@@ -177,112 +200,194 @@ def resistor_ends(side, cell, x, y, far, near, spots=1, shift=0.0):
         xs = [box.center().x + offset] if spots == 1 else [box.left + 0.4 + i * (width - 0.8) / (spots - 1) for i in range(spots)]
         for px in xs:
             py = box.center().y
-            landed = next((vx for vx, vy in side.cuts.get(VIA[3], []) if vy == track and abs(vx - px) < 0.7), None)
-            if landed is not None:
-                px = landed if box.left + 0.2 < landed < box.right - 0.2 else landed + (0.75 if landed < px else -0.75)
             side.stack(px, py, 1, 3)
-            side.wire(3, px, py, px, track)
-            side.cut(VIA[3], px, track)
+            stub(side, px, py, track)
 
 
-def lo_pair(side, y_first, y_second, x_from, x_to):
-    """The LO pair, swapped at the middle of the row so that both see the same neighbours."""
-    p_outer, n_outer = y_first, y_second
-    side.wire(4, x_from, p_outer, TWIST, p_outer)
-    side.wire(4, TWIST, p_outer, TWIST, n_outer)
-    side.wire(4, TWIST, n_outer, x_to, n_outer)
-    side.wire(4, x_from, n_outer, TWIST - 0.7, n_outer)
-    side.cut(VIA[4], TWIST - 0.7, n_outer)
-    side.wire(5, TWIST - 0.7, n_outer, TWIST - 0.7, p_outer)
-    side.wire(5, TWIST - 0.7, p_outer, TWIST + 0.7, p_outer)
-    side.cut(VIA[4], TWIST + 0.7, p_outer)
-    side.wire(4, TWIST + 0.7, p_outer, x_to, p_outer)
-
-
-def lo_track(k, first, second, name):
-    """Track of an LO net at column k, given which of the pair it is."""
-    outer = k < 8
-    return {("p", True): first, ("n", True): second, ("p", False): second, ("n", False): first}[(name, outer)]
+def riser(side, net):
+    """Channel x of an LO riser."""
+    return -RISER[net] if side.mirror else RISER[net]
 
 
 # ------------------------------------------------------------------------------
 # One channel
 # ------------------------------------------------------------------------------
 
-def channel(side, names):
-    left, right = X_OUTER + 1.0, 0.0
+def quads(side, names):
+    for r in range(4):
+        for k, pattern, nets in ((2 * r, LOWER[r], LOWER_NETS), (2 * r + 1, UPPER[r], UPPER_NETS)):
+            y = row(k)
+            for c, switch in enumerate(pattern):
+                x = column(c)
+                hbt(side, x, y)
+                if c < 2:
+                    side.cut(VIA[3], x + PIN_B[0], y + NEAR)
+                else:
+                    stub(side, x + PIN_B[0], y + NEAR, y + FAR)
+                if k % 2 == 0:
+                    stub(side, x + PIN_E[0], y, y + LOW_TRACK)
+                    side.wire(3, x + CE_LINE, y + TOP, x, y + TOP)
+                else:
+                    side.cut(VIA[3], x, y + TOP)
+                    side.wire(3, x + CE_LINE, y, x + PIN_E[0], y)
 
-    # rails
-    side.wire(4, X_OUTER, Y_GND, right, Y_GND, width=2.0)
-    side.wire(4, X_OUTER, Y_VDD, right, Y_VDD, width=2.0)
+            # LO pair: the net of columns 0-1 on the pins, the other under it
+            near, far = nets[pattern[0]][1], nets[pattern[2]][1]
+            side.wire(4, column(1) + PIN_B[0], y + NEAR, riser(side, near), y + NEAR)
+            side.wire(4, column(3) + PIN_B[0], y + FAR, riser(side, far), y + FAR)
+            if not side.mirror:
+                LO_TRACKS[near].append(y + NEAR)
+                LO_TRACKS[far].append(y + FAR)
 
-    # quads, lower under upper
-    for k, switch in enumerate(QUAD):
-        x = column(k)
-        out, lo, emitter = SWITCH[switch]
-        hbt(side, x, Y_LOWER, CE[NODE_P] if out == "p" else CE[NODE_N], lo_track(k, CG[0], CG[1], lo), CG[emitter])
-        hbt(side, x, Y_UPPER, IF[0] if out == "p" else IF[1], lo_track(k, CE[0], CE[1], lo), CE[emitter])
-    for tracks in (CG, CE):
-        lo_pair(side, tracks[0], tracks[1], left - 1.0, right)
-        side.wire(4, left, tracks[NODE_P], column(15) + 1.0, tracks[NODE_P], width=TRACK)
-        side.wire(4, left, tracks[NODE_N], column(15) + 1.0, tracks[NODE_N], width=TRACK)
-    side.label(names["ce_p"], 4, left, CE[NODE_P])
-    side.label(names["ce_n"], 4, left, CE[NODE_N])
+            if k % 2 == 0:
+                cg = nets[pattern[0]][2]
+                side.wire(4, column(3) + PIN_E[0], y + LOW_TRACK, column(0) + PIN_E[0], y + LOW_TRACK)
+                side.cut(VIA[3], X_CG[cg], y + LOW_TRACK)
+            else:
+                out = nets[pattern[0]][0]
+                side.wire(4, X_IF[out], y + TOP, column(0), y + TOP)
+                side.cut(VIA[3], X_IF[out], y + TOP)
 
-    # transconductor and mirror
-    for i, half in enumerate(GM):
-        x = column(4 + i)
-        hbt(side, x, Y_GM, CG[NODE_P] if half == "p" else CG[NODE_N], RF[0] if half == "p" else RF[1],
-            RF[2] if half == "p" else RF[3])
-    # mirror input, its collector taken down to the ibias track
-    x_mirror = column(1)
-    hbt(side, x_mirror, Y_GM, None, RF[4], RF[5])
-    side.wire(3, x_mirror + PIN_C[0], Y_GM + PIN_C[1], x_mirror + PIN_C[0], RF[4])
-    side.cut(VIA[3], x_mirror + PIN_C[0], RF[4])
-    spans = [(column(3) - 1, column(12) + 1)] * 2 + [(column(4) - 1, column(11) + 1)] * 2
-    spans += [(x_mirror - 1, column(14) + 2), (x_mirror - 2.5, x_mirror + 2.5)]
-    for track, (start, end) in zip(RF, spans):
-        side.wire(4, start, track, end, track)
-    side.label(names["rf_p"], 4, column(12) + 1, RF[0])
-    side.label(names["rf_n"], 4, column(12) + 1, RF[1])
-    side.label(names["ibias"], 4, x_mirror - 1, RF[4])
+    # common-emitter lines: ce_p low at columns 0-1 and high at 2-3, ce_n the other way
+    for c in range(4):
+        x = column(c) + CE_LINE
+        side.wire(3, x, row(0) + TOP, x, Y_LINK_LOW)
+        side.wire(3, x, row(4) + TOP, x, row(7))
+        side.cut(VIA[3], x, Y_LINK_LOW)
+        if c >= 2:
+            side.cut(VIA[3], x, Y_LINK_HIGH)
+        else:
+            side.stack(x, Y_LINK_HIGH, 3, 5)
 
-    # degeneration, interleaved halves, and bias resistors
-    for i, half in enumerate("pnnp"):
-        x = column(7.5) - 22.75 + i * 11.5
-        resistor_ends(side, degen_half, x, Y_RES, RF[2] if half == "p" else RF[3], Y_GND, spots=4)
-        side.place(degen_half, x, Y_RES)
-    x = x_mirror - 2.5
-    side.place(mirror_res, x, Y_RES)
-    resistor_ends(side, mirror_res, x, Y_RES, RF[5], Y_GND, spots=2)
-    for k, track in ((3, RF[0]), (12, RF[1])):
-        x = column(k) - 0.5
+    # The two links cross mid-array, ce_p on Metal3 and Metal4, ce_n partly on Metal5.
+    side.wire(4, column(0) + CE_LINE, Y_LINK_LOW, X_LINK_P, Y_LINK_LOW)
+    side.wire(3, X_LINK_P, Y_LINK_LOW, X_LINK_P, Y_LINK_HIGH)
+    side.cut(VIA[3], X_LINK_P, Y_LINK_LOW)
+    side.cut(VIA[3], X_LINK_P, Y_LINK_HIGH)
+    side.wire(4, X_LINK_P, Y_LINK_HIGH, column(3) + CE_LINE, Y_LINK_HIGH)
+    side.wire(4, column(3) + CE_LINE, Y_LINK_LOW, X_LINK_N, Y_LINK_LOW)
+    side.cut(VIA[4], X_LINK_N, Y_LINK_LOW)
+    side.wire(5, X_LINK_N, Y_LINK_LOW, X_LINK_N, Y_LINK_HIGH)
+    side.wire(5, X_LINK_N, Y_LINK_HIGH, column(0) + CE_LINE, Y_LINK_HIGH)
+    side.label(names["ce_p"], 3, column(0) + CE_LINE, row(0) + 3.0)
+    side.label(names["ce_n"], 3, column(2) + CE_LINE, row(0) + 3.0)
+
+    # cg risers and IF risers
+    side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(6) + LOW_TRACK)
+    side.wire(3, X_CG["cg_n"], row(-2) + TOP, X_CG["cg_n"], row(4) + LOW_TRACK)
+    side.wire(3, X_IF["if_p"], row(1) + TOP, X_IF["if_p"], IF[0])
+    side.wire(3, X_IF["if_n"], row(3) + TOP, X_IF["if_n"], IF[1])
+    side.cut(VIA[3], X_IF["if_p"], IF[0])
+    side.cut(VIA[3], X_IF["if_n"], IF[1])
+
+
+def transconductor(side):
+    for k, pattern in GM.items():
+        y = row(k)
+        for c, half in enumerate(pattern):
+            x = column(c)
+            hbt(side, x, y)
+            if half == "p":
+                side.cut(VIA[3], x + PIN_B[0], y + NEAR)
+                stub(side, x + PIN_E[0], y, y + LOW_TRACK)
+            else:
+                stub(side, x + PIN_B[0], y + NEAR, y + FAR)
+                stub(side, x + PIN_E[0], y, y + HIGH_TRACK)
+            if k == -2 and half == "p":
+                stub(side, x, y + TOP, y + TOP_SHIFT)
+            else:
+                side.cut(VIA[3], x, y + TOP)
+
+        # collectors to the cg risers
+        if k == -1:
+            side.wire(4, column(1), y + TOP, column(0), y + TOP)
+            side.wire(4, column(3), y + TOP, column(2), y + TOP)
+            side.cut(VIA[3], X_CG["cg_p"], y + TOP)
+            side.cut(VIA[3], X_CG["cg_n"], y + TOP)
+        else:
+            side.wire(4, X_CG["cg_n"], y + TOP, column(0), y + TOP)
+            side.wire(4, column(3), y + TOP_SHIFT, X_CG["cg_p"], y + TOP_SHIFT)
+            side.cut(VIA[3], X_CG["cg_n"], y + TOP)
+            side.cut(VIA[3], X_CG["cg_p"], y + TOP_SHIFT)
+
+        # bases and emitters down the spine edge
+        for net, offset in (("rf_p", NEAR), ("rf_n", FAR), ("eg_p", LOW_TRACK), ("eg_n", HIGH_TRACK)):
+            side.wire(4, column(3) + PIN_B[0] if net.startswith("rf") else column(3) + PIN_E[0], y + offset,
+                      X_DOWN[net], y + offset)
+            side.cut(VIA[3], X_DOWN[net], y + offset)
+    for net, x in X_DOWN.items():
+        side.wire(3, x, row(-1) + (HIGH_TRACK if net == "eg_n" else LOW_TRACK if net == "eg_p" else NEAR), x, BLOCK[net])
+        side.cut(VIA[3], x, BLOCK[net])
+
+
+def bias(side, names):
+    """Resistors, mirror and its capacitor in one row under the transconductor, spine outward."""
+    cursor = -3.7
+    spans = {net: [X_DOWN.get(net, -3.0)] for net in BLOCK}
+
+    for net in ("rf_p", "rf_n"):
+        x = cursor - 1.2
         side.place(bias_res, x, Y_RES)
-        resistor_ends(side, bias_res, x, Y_RES, track, RF[4], shift=0.3)
+        resistor_ends(side, bias_res, x, Y_RES, BLOCK[net], BLOCK["ibias"], shift=0.3)
+        spans[net].append(x)
+        spans["ibias"].append(x)
+        cursor = x - 1.4
+
+    for half in "pnnp":
+        x = cursor - 10.2
+        side.place(degen_half, x, Y_RES)
+        resistor_ends(side, degen_half, x, Y_RES, BLOCK["eg_" + half], Y_GND, spots=4)
+        spans["eg_" + half].append(x)
+        cursor = x - 1.4
+
+    x = cursor - 5.2
+    side.place(mirror_res, x, Y_RES)
+    resistor_ends(side, mirror_res, x, Y_RES, BLOCK["em"], Y_GND, spots=2)
+    spans["em"].append(x)
+    cursor = x - 1.4
+
+    # mirror input, collector and base both to the ibias track
+    x = cursor - 4.0
+    hbt(side, x, Y_BIAS)
+    stub(side, x, Y_BIAS + TOP, BLOCK["ibias"])
+    stub(side, x + PIN_B[0], Y_BIAS + PIN_B[1], BLOCK["ibias"])
+    stub(side, x + PIN_E[0], Y_BIAS, BLOCK["em"])
+    spans["ibias"].append(x - 0.5)
+    spans["em"].append(x - 1.0)
+    cursor = x - 4.0
 
     # mirror node capacitor, bottom plate on the gnd rail
-    x, y = column(13) - 3.0, Y_GND - 0.4
+    x, y = cursor - 10.6, Y_GND - 0.4
     side.place(mirror_cap, x, y)
     for i in range(8):
         side.cut(VIA[4], x + 0.2 + i * 1.2, Y_GND)
-    side.box(TOPMETAL1, x + 3.0, y + 9.0, x + 4.64, RF[4] + 1.2)
-    side.box(METAL[5], x + 3.51, RF[4] - 0.31, x + 4.13, RF[4] + 0.31)
-    side.cut(TOPVIA1, x + 3.82, RF[4], 0.42)
-    side.cut(VIA[4], x + 3.82, RF[4])
+    track = BLOCK["ibias"]
+    side.box(TOPMETAL1, x + 3.0, y + 9.0, x + 4.64, track + 1.2)
+    side.box(METAL[5], x + 3.51, track - 0.31, x + 4.13, track + 0.31)
+    side.cut(TOPVIA1, x + 3.82, track, 0.42)
+    side.cut(VIA[4], x + 3.82, track)
+    spans["ibias"].append(x + 3.0)
 
-    # loads, interleaved halves
+    for net, xs in spans.items():
+        side.wire(4, min(xs) - 0.3, BLOCK[net], max(xs), BLOCK[net])
+    for net in ("rf_p", "rf_n", "ibias"):
+        side.label(names[net], 4, min(spans[net]), BLOCK[net])
+    return x - 1.0
+
+
+def loads(side, names):
     for i, half in enumerate("pnnp"):
-        x = column(6 + i) - 2.0
+        x = column(i) - 2.0
         resistor_ends(side, load_half, x, Y_LOAD, Y_VDD, IF[0] if half == "p" else IF[1], spots=2)
         side.place(load_half, x, Y_LOAD)
-    side.wire(4, left, IF[0], column(15) + 1.0, IF[0])
-    side.wire(4, left, IF[1], column(15) + 1.0, IF[1])
-    side.label(names["if_p"], 4, left, IF[0])
-    side.label(names["if_n"], 4, left, IF[1])
+    for track in IF:
+        side.wire(4, X_IF["if_n"] - 5.0, track, column(0) + 2.5, track)
+    side.label(names["if_p"], 4, X_IF["if_n"] - 5.0, IF[0])
+    side.label(names["if_n"], 4, X_IF["if_n"] - 5.0, IF[1])
 
-    # IF filter capacitors, bottom plates on the vdd rail
+    # IF filter capacitors over the loads, bottom plates on the vdd rail
     for i, track in enumerate(IF):
-        x, y = column(0) - 2.5 + i * 21.0, IF[1] + 2.2
+        x, y = -3.5 - 18.6 - i * 20.7, IF[1] + 2.2
         side.place(filter_cap, x, y)
         for j in range(14):
             side.cut(VIA[4], x + 0.3 + j * 1.3, Y_VDD)
@@ -291,9 +396,18 @@ def channel(side, names):
         side.box(METAL[5], tab + 0.51, track - 0.31, tab + 1.13, track + 0.31)
         side.cut(TOPVIA1, tab + 0.82, track, 0.42)
         side.cut(VIA[4], tab + 0.82, track)
+    return -3.5 - 18.6 - 20.7 - 1.0
 
-    # substrate ties
-    for x in TAPS:
+
+def channel(side, names):
+    quads(side, names)
+    transconductor(side)
+    left = min(bias(side, names), loads(side, names))
+
+    # rails and substrate ties
+    side.wire(4, left, Y_GND, 0.0, Y_GND, width=2.0)
+    side.wire(4, left, Y_VDD, 0.0, Y_VDD, width=2.0)
+    for x in (-4.5, -20.5, -36.5, left + 2.0):
         side.place(tap, x - 0.5, Y_GND - 0.5)
         side.stack(x, Y_GND, 1, 4)
 
@@ -304,16 +418,18 @@ channel(Side(False), I_NAMES)
 channel(Side(True), Q_NAMES)
 
 # ------------------------------------------------------------------------------
-# Shared ports on the spine
+# LO spine
 # ------------------------------------------------------------------------------
 
 spine = Side(False)
+for net, x in RISER.items():
+    ys = LO_TRACKS[net]
+    spine.wire(5, x, min(ys), x, max(ys))
+    for y in ys:
+        spine.cut(VIA[4], x, y)
+    spine.label(net, 4, x, min(ys))
 spine.label("gnd", 4, 0.0, Y_GND)
 spine.label("vdd", 4, 0.0, Y_VDD)
-spine.label("lol_p", 4, 0.0, lo_track(15, CG[0], CG[1], "p"))
-spine.label("lol_n", 4, 0.0, lo_track(15, CG[0], CG[1], "n"))
-spine.label("lou_p", 4, 0.0, lo_track(15, CE[0], CE[1], "p"))
-spine.label("lou_n", 4, 0.0, lo_track(15, CE[0], CE[1], "n"))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
