@@ -121,13 +121,16 @@ Y_ARRAY = 24.0 + 2 * ROW_PITCH
 Y_BIAS  = Y_RES + 4.0
 
 # track offsets from a cell's origin
-NEAR, FAR      = -1.14, -1.94     # LO pairs, cells of columns 0-1 and 2-3
-LOW_TRACK      = -2.74            # cg in quad rows, eg_p in transconductor rows
-HIGH_TRACK     = 2.73             # eg_n in transconductor rows
+LO_NEAR          = -0.34          # LO of columns 0-1, over the emitters
+LO_FAR           = {0: -1.74, 1: -2.34}   # LO of columns 2-3, lower and upper rows
+CG_TRACK         = -3.14
+NEAR, FAR        = -1.14, -1.94   # RF pair
+LOW_TRACK        = -2.74          # eg_p
+HIGH_TRACK       = 2.9            # eg_n
 TOP, TOP_SHIFT = 1.13, 1.93       # collectors
 
 # common-emitter lines, one per column and half, and their links mid-array
-CE_LINE = -1.2
+CE_LINE = -1.5
 Y_LINK_LOW  = row(3) + 2.5
 Y_LINK_HIGH = row(4) + 2.5
 X_LINK_P = column(1) - COLUMN / 2
@@ -220,12 +223,9 @@ def quads(side, names):
             for c, switch in enumerate(pattern):
                 x = column(c)
                 hbt(side, x, y)
-                if c < 2:
-                    side.cut(VIA[3], x + PIN_B[0], y + NEAR)
-                else:
-                    stub(side, x + PIN_B[0], y + NEAR, y + FAR)
+                stub(side, x + PIN_B[0], y + PIN_B[1], y + (LO_NEAR if c < 2 else LO_FAR[k % 2]))
                 if k % 2 == 0:
-                    stub(side, x + PIN_E[0], y, y + LOW_TRACK)
+                    stub(side, x + PIN_E[0], y, y + CG_TRACK)
                     side.wire(3, x + CE_LINE, y + TOP, x, y + TOP)
                 else:
                     side.cut(VIA[3], x, y + TOP)
@@ -233,16 +233,16 @@ def quads(side, names):
 
             # LO pair: the net of columns 0-1 on the pins, the other under it
             near, far = nets[pattern[0]][1], nets[pattern[2]][1]
-            side.wire(4, column(1) + PIN_B[0], y + NEAR, riser(side, near), y + NEAR)
-            side.wire(4, column(3) + PIN_B[0], y + FAR, riser(side, far), y + FAR)
+            side.wire(4, column(1) + PIN_B[0], y + LO_NEAR, riser(side, near), y + LO_NEAR)
+            side.wire(4, column(3) + PIN_B[0], y + LO_FAR[k % 2], riser(side, far), y + LO_FAR[k % 2])
             if not side.mirror:
-                LO_TRACKS[near].append(y + NEAR)
-                LO_TRACKS[far].append(y + FAR)
+                LO_TRACKS[near].append(y + LO_NEAR)
+                LO_TRACKS[far].append(y + LO_FAR[k % 2])
 
             if k % 2 == 0:
                 cg = nets[pattern[0]][2]
-                side.wire(4, column(3) + PIN_E[0], y + LOW_TRACK, column(0) + PIN_E[0], y + LOW_TRACK)
-                side.cut(VIA[3], X_CG[cg], y + LOW_TRACK)
+                side.wire(4, column(3) + PIN_E[0], y + CG_TRACK, column(0) + PIN_E[0], y + CG_TRACK)
+                side.cut(VIA[3], X_CG[cg], y + CG_TRACK)
             else:
                 out = nets[pattern[0]][0]
                 side.wire(4, X_IF[out], y + TOP, column(0), y + TOP)
@@ -273,8 +273,8 @@ def quads(side, names):
     side.label(names["ce_n"], 3, column(2) + CE_LINE, row(0) + 3.0)
 
     # cg risers and IF risers
-    side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(6) + LOW_TRACK)
-    side.wire(3, X_CG["cg_n"], row(-2) + TOP, X_CG["cg_n"], row(4) + LOW_TRACK)
+    side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(6) + CG_TRACK)
+    side.wire(3, X_CG["cg_n"], row(-2) + TOP, X_CG["cg_n"], row(4) + CG_TRACK)
     side.wire(3, X_IF["if_p"], row(1) + TOP, X_IF["if_p"], IF[0])
     side.wire(3, X_IF["if_n"], row(3) + TOP, X_IF["if_n"], IF[1])
     side.cut(VIA[3], X_IF["if_p"], IF[0])
