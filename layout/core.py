@@ -181,11 +181,14 @@ tap         = pcell("ptap1", w="1u", l="1u")
 def hbt(side, x, y):
     """One npn13G2 with collector and base stacked to Metal3 and the emitter to Metal3."""
     side.place(npn, x, y)
-    for px, py in ((x + PIN_C[0], y + PIN_C[1]), (x + PIN_B[0], y + PIN_B[1])):
+
+    # Narrow Metal2 pads that reach away from the emitter's Metal2 keep the
+    # collector and base couplings to the emitter node low.
+    for px, py, away in ((x + PIN_C[0], y + PIN_C[1], 1), (x + PIN_B[0], y + PIN_B[1], -1)):
         side.cut(VIA[1], px, py)
-        side.box(METAL[2], px - 0.4, py - 0.1, px + 0.4, py + 0.1)
-        side.cut(VIA[2], px, py)
-        side.box(METAL[3], px - 0.15, py - 0.3, px + 0.15, py + 0.3)
+        side.box(METAL[2], px - 0.15, py - 0.14 * away, px + 0.15, py + 0.35 * away)
+        side.cut(VIA[2], px, py + 0.15 * away)
+        side.box(METAL[3], px - 0.15, py - 0.15 * away, px + 0.15, py + 0.45 * away)
     ex, ey = x + PIN_E[0], y + PIN_E[1]
     side.cut(VIA[2], ex, ey)
     side.box(METAL[3], ex - 0.15, ey - 0.3, ex + 0.15, ey + 0.3)
