@@ -122,7 +122,7 @@ Y_BIAS  = Y_RES + 4.0
 
 # track offsets from a cell's origin
 LO_NEAR          = -0.34          # LO of columns 0-1, over the emitters
-LO_FAR           = {0: -1.74, 1: -2.34}   # LO of columns 2-3, lower and upper rows
+LO_FAR           = {0: -2.14, 1: -2.54}   # LO of columns 2-3, lower and upper rows
 CG_TRACK         = -3.14
 NEAR, FAR        = -1.14, -1.94   # RF pair
 LOW_TRACK        = -2.74          # eg_p
@@ -188,7 +188,7 @@ def hbt(side, x, y):
         side.cut(VIA[1], px, py)
         side.box(METAL[2], px - 0.15, py - 0.14 * away, px + 0.15, py + 0.35 * away)
         side.cut(VIA[2], px, py + 0.15 * away)
-        side.box(METAL[3], px - 0.15, py - 0.15 * away, px + 0.15, py + 0.45 * away)
+        side.box(METAL[3], px - 0.15, py - 0.15 * away, px + 0.15, py + 0.35 * away)
     ex, ey = x + PIN_E[0], y + PIN_E[1]
     side.cut(VIA[2], ex, ey)
     side.box(METAL[3], ex - 0.15, ey - 0.3, ex + 0.15, ey + 0.3)
