@@ -131,12 +131,13 @@ TOP, TOP_SHIFT = 1.13, 1.93       # collectors
 
 # common-emitter lines, one per column and half, and their links mid-array
 CE_LINE = -1.5
-Y_LINK_LOW  = row(3) + 2.5
-Y_LINK_HIGH = row(4) + 2.5
+Y_LINK_LOW  = row(3) + 2.0
+Y_LINK_HIGH = row(3) + 3.2
 X_LINK_P = column(1) - COLUMN / 2
 X_LINK_N = X_LINK_P - PITCH
 X_CG = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
 X_EDGE = column(3) - COLUMN / 2
+X_DROP = -SPINE - 0.4
 X_IF = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
 
 # LO risers on the spine, global x; each net sees the same crossings over both channels
@@ -227,6 +228,8 @@ def quads(side, names):
                 x = column(c)
                 hbt(side, x, y)
                 stub(side, x + PIN_B[0], y + PIN_B[1], y + (LO_NEAR if c < 2 else LO_FAR[k % 2]))
+                if c >= 2:
+                    side.stack(x + PIN_B[0], y + LO_FAR[k % 2], 3, 5)
                 if k % 2 == 0:
                     stub(side, x + PIN_E[0], y, y + CG_TRACK)
                     side.wire(3, x + CE_LINE, y + TOP, x, y + TOP)
@@ -234,10 +237,13 @@ def quads(side, names):
                     side.cut(VIA[3], x, y + TOP)
                     side.wire(3, x + CE_LINE, y, x + PIN_E[0], y)
 
-            # LO pair: the net of columns 0-1 on the pins, the other under it
+            # LO pair: the net of columns 0-1 over the emitters, the other on Metal5 under
+            # the cg track's level until it meets the spine
             near, far = nets[pattern[0]][1], nets[pattern[2]][1]
             side.wire(4, column(1) + PIN_B[0], y + LO_NEAR, riser(side, near), y + LO_NEAR)
-            side.wire(4, column(3) + PIN_B[0], y + LO_FAR[k % 2], riser(side, far), y + LO_FAR[k % 2])
+            side.wire(5, column(3) + PIN_B[0], y + LO_FAR[k % 2], X_DROP, y + LO_FAR[k % 2])
+            side.cut(VIA[4], X_DROP, y + LO_FAR[k % 2])
+            side.wire(4, X_DROP, y + LO_FAR[k % 2], riser(side, far), y + LO_FAR[k % 2])
             if not side.mirror:
                 LO_TRACKS[near].append(y + LO_NEAR)
                 LO_TRACKS[far].append(y + LO_FAR[k % 2])
@@ -255,7 +261,7 @@ def quads(side, names):
     for c in range(4):
         x = column(c) + CE_LINE
         side.wire(3, x, row(0) + TOP, x, Y_LINK_LOW)
-        side.wire(3, x, row(4) + TOP, x, row(7))
+        side.wire(3, x, Y_LINK_HIGH, x, row(7))
         side.cut(VIA[3], x, Y_LINK_LOW)
         if c >= 2:
             side.cut(VIA[3], x, Y_LINK_HIGH)
