@@ -131,10 +131,11 @@ TOP, TOP_SHIFT = 1.13, 1.93       # collectors
 
 # common-emitter lines, one per column and half, and their links mid-array
 CE_LINE = -1.5
-Y_LINK_LOW  = row(3) + 2.0
-Y_LINK_HIGH = row(3) + 3.2
+Y_LINK_LOW  = row(3) + 2.5
+Y_LINK_HOP  = row(4) + 1.9
+Y_LINK_HIGH = row(4) + 2.5
 X_LINK_P = column(1) - COLUMN / 2
-X_LINK_N = X_LINK_P - PITCH
+X_LINK_N = X_LINK_P - 2 * PITCH
 X_CG = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
 X_EDGE = column(3) - COLUMN / 2
 X_DROP = -SPINE - 0.4
@@ -261,23 +262,24 @@ def quads(side, names):
     for c in range(4):
         x = column(c) + CE_LINE
         side.wire(3, x, row(0) + TOP, x, Y_LINK_LOW)
-        side.wire(3, x, Y_LINK_HIGH, x, row(7))
+        side.wire(3, x, row(4) + TOP, x, row(7))
         side.cut(VIA[3], x, Y_LINK_LOW)
         if c >= 2:
             side.cut(VIA[3], x, Y_LINK_HIGH)
         else:
-            side.stack(x, Y_LINK_HIGH, 3, 5)
+            side.stack(x, Y_LINK_HOP, 3, 5)
 
-    # The two links cross mid-array, ce_p on Metal3 and Metal4, ce_n partly on Metal5.
+    # The two links cross mid-array, ce_p on Metal3 and Metal4, ce_n hops over on Metal5.
     side.wire(4, column(0) + CE_LINE, Y_LINK_LOW, X_LINK_P, Y_LINK_LOW)
     side.wire(3, X_LINK_P, Y_LINK_LOW, X_LINK_P, Y_LINK_HIGH)
     side.cut(VIA[3], X_LINK_P, Y_LINK_LOW)
     side.cut(VIA[3], X_LINK_P, Y_LINK_HIGH)
     side.wire(4, X_LINK_P, Y_LINK_HIGH, column(3) + CE_LINE, Y_LINK_HIGH)
     side.wire(4, column(3) + CE_LINE, Y_LINK_LOW, X_LINK_N, Y_LINK_LOW)
-    side.cut(VIA[4], X_LINK_N, Y_LINK_LOW)
-    side.wire(5, X_LINK_N, Y_LINK_LOW, X_LINK_N, Y_LINK_HIGH)
-    side.wire(5, X_LINK_N, Y_LINK_HIGH, column(0) + CE_LINE, Y_LINK_HIGH)
+    side.cut(VIA[3], X_LINK_N, Y_LINK_LOW)
+    side.wire(3, X_LINK_N, Y_LINK_LOW, X_LINK_N, Y_LINK_HOP)
+    side.stack(X_LINK_N, Y_LINK_HOP, 3, 5)
+    side.wire(5, X_LINK_N, Y_LINK_HOP, column(0) + CE_LINE, Y_LINK_HOP)
     side.label(names["ce_p"], 3, column(0) + CE_LINE, row(0) + 3.0)
     side.label(names["ce_n"], 3, column(2) + CE_LINE, row(0) + 3.0)
 
