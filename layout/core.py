@@ -238,8 +238,8 @@ def quads(side, names):
                     side.cut(VIA[3], x, y + TOP)
                     side.wire(3, x + CE_LINE, y, x + PIN_E[0], y)
 
-            # LO pair: the net of columns 0-1 over the emitters, the other on Metal5 under
-            # the cg track's level until it meets the spine
+            # LO pair: the net of columns 0-1 over the emitters, the other on Metal5
+            # until it meets the spine
             near, far = nets[pattern[0]][1], nets[pattern[2]][1]
             side.wire(4, column(1) + PIN_B[0], y + LO_NEAR, riser(side, near), y + LO_NEAR)
             side.wire(5, column(3) + PIN_B[0], y + LO_FAR[k % 2], X_DROP, y + LO_FAR[k % 2])
