@@ -19,7 +19,7 @@ TEXT  = {3: (30, 25), 4: (50, 25)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 
 CUT       = 0.19                # via size, all lower vias
-WIRE      = 0.3                 # stubs and tracks
+WIRE      = 0.2                 # stubs and tracks, narrow to cut their capacitance
 PITCH     = 0.8                 # track pitch in the RF and IF channels
 COLUMN    = 6.7                 # HBT pitch, cells abut on pSD
 ROW_PITCH = 7.11                # HBT rows, cells abut
@@ -69,11 +69,12 @@ class Side:
         self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def wire(self, level, x1, y1, x2, y2, width=WIRE):
-        half = width / 2
+        # Ends run 0.15 um past the end point, so that a via there has its end enclosure.
+        half, end = width / 2, max(width / 2, 0.15)
         if x1 == x2:
-            self.box(METAL[level], x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+            self.box(METAL[level], x1 - half, min(y1, y2) - end, x1 + half, max(y1, y2) + end)
         else:
-            self.box(METAL[level], min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+            self.box(METAL[level], min(x1, x2) - end, y1 - half, max(x1, x2) + end, y1 + half)
 
     def stack(self, x, y, low, high, pad=0.4):
         """Vias from metal low to metal high at one point, square pads between."""
