@@ -122,7 +122,7 @@ Y_ARRAY = 24.0 + 2 * ROW_PITCH
 Y_BIAS  = Y_RES + 4.0
 
 # track offsets from a cell's origin
-LO_NEAR          = -0.34          # LO of columns 0-1, over the emitters
+LO_NEAR          = -0.6           # LO of columns 0-1, just under the emitters
 LO_FAR           = {0: -2.14, 1: -2.54}   # LO of columns 2-3, lower and upper rows
 CG_TRACK         = -3.14
 NEAR, FAR        = -1.14, -1.94   # RF pair
@@ -194,7 +194,7 @@ def hbt(side, x, y):
         side.box(METAL[3], px - 0.15, py - 0.15 * away, px + 0.15, py + 0.35 * away)
     ex, ey = x + PIN_E[0], y + PIN_E[1]
     side.cut(VIA[2], ex, ey)
-    side.box(METAL[3], ex - 0.15, ey - 0.3, ex + 0.15, ey + 0.3)
+    side.box(METAL[3], ex - 0.15, ey - 0.15, ex + 0.15, ey + 0.15)
 
 
 def stub(side, x, y_from, y_to):
@@ -239,7 +239,7 @@ def quads(side, names):
                     side.cut(VIA[3], x, y + TOP)
                     side.wire(3, x + CE_LINE, y, x + PIN_E[0], y)
 
-            # LO pair: the net of columns 0-1 over the emitters, the other on Metal5
+            # LO pair: the net of columns 0-1 on Metal4, the other on Metal5
             # until it meets the spine
             near, far = nets[pattern[0]][1], nets[pattern[2]][1]
             side.wire(4, column(1) + PIN_B[0], y + LO_NEAR, riser(side, near), y + LO_NEAR)
