@@ -127,7 +127,7 @@ LO_FAR           = {0: -2.14, 1: -2.54}   # LO of columns 2-3, lower and upper r
 CG_TRACK         = -3.14
 NEAR, FAR        = -1.14, -1.94   # RF pair
 LOW_TRACK        = -2.74          # eg_p
-HIGH_TRACK       = 2.9            # eg_n
+HIGH_TRACK       = {-1: 2.3, -2: 3.3}   # eg_n, clear of the cg tracks
 TOP, TOP_SHIFT = 1.13, 1.93       # collectors
 
 # common-emitter lines, one per column and half, and their links mid-array
@@ -304,7 +304,7 @@ def transconductor(side):
                 stub(side, x + PIN_E[0], y, y + LOW_TRACK)
             else:
                 stub(side, x + PIN_B[0], y + NEAR, y + FAR)
-                stub(side, x + PIN_E[0], y, y + HIGH_TRACK)
+                stub(side, x + PIN_E[0], y, y + HIGH_TRACK[k])
             if k == -2 and half == "p":
                 stub(side, x, y + TOP, y + TOP_SHIFT)
             else:
@@ -323,12 +323,12 @@ def transconductor(side):
             side.cut(VIA[3], X_CG["cg_p"], y + TOP_SHIFT)
 
         # bases and emitters down the spine edge
-        for net, offset in (("rf_p", NEAR), ("rf_n", FAR), ("eg_p", LOW_TRACK), ("eg_n", HIGH_TRACK)):
+        for net, offset in (("rf_p", NEAR), ("rf_n", FAR), ("eg_p", LOW_TRACK), ("eg_n", HIGH_TRACK[k])):
             side.wire(4, column(3) + PIN_B[0] if net.startswith("rf") else column(3) + PIN_E[0], y + offset,
                       X_DOWN[net], y + offset)
             side.cut(VIA[3], X_DOWN[net], y + offset)
     for net, x in X_DOWN.items():
-        side.wire(3, x, row(-1) + (HIGH_TRACK if net == "eg_n" else LOW_TRACK if net == "eg_p" else NEAR), x, BLOCK[net])
+        side.wire(3, x, row(-1) + (HIGH_TRACK[-1] if net == "eg_n" else LOW_TRACK if net == "eg_p" else NEAR), x, BLOCK[net])
         side.cut(VIA[3], x, BLOCK[net])
 
 
