@@ -122,25 +122,25 @@ Y_ARRAY = 24.0 + 2 * ROW_PITCH
 Y_BIAS  = Y_RES + 4.0
 
 # track offsets from a cell's origin
-LO_NEAR          = -0.6           # LO of columns 0-1, just under the emitters
-LO_FAR           = {0: -2.14, 1: -2.54}   # LO of columns 2-3, lower and upper rows
-CG_TRACK         = -3.14
-NEAR, FAR        = -1.14, -1.94   # RF pair
-LOW_TRACK        = -2.74          # eg_p
-HIGH_TRACK       = {-1: 2.3, -2: 3.3}   # eg_n, clear of the cg tracks
-TOP, TOP_SHIFT = 1.13, 1.93       # collectors
+LO_NEAR        = -0.6                  # LO of columns 0-1, just under the emitters
+LO_FAR         = {0: -2.14, 1: -2.54}  # LO of columns 2-3, lower and upper rows
+CG_TRACK       = -3.14
+NEAR, FAR      = -1.14, -1.94          # RF pair
+LOW_TRACK      = -2.74                 # eg_p
+HIGH_TRACK     = {-1: 2.3, -2: 3.3}    # eg_n, clear of the cg tracks
+TOP, TOP_SHIFT = 1.13, 1.93            # collectors
 
 # common-emitter lines, one per column and half, and their links mid-array
-CE_LINE = -1.5
+CE_LINE     = -1.5
 Y_LINK_LOW  = row(3) + 2.5
 Y_LINK_HOP  = row(4) + 1.9
 Y_LINK_HIGH = row(4) + 2.5
-X_LINK_P = column(1) - COLUMN / 2
-X_LINK_N = X_LINK_P - 2 * PITCH
-X_CG = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
-X_EDGE = column(3) - COLUMN / 2
-X_DROP = -SPINE - 0.4
-X_IF = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
+X_LINK_P    = column(1) - COLUMN / 2
+X_LINK_N    = X_LINK_P - 2 * PITCH
+X_CG        = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
+X_EDGE      = column(3) - COLUMN / 2
+X_DROP      = -SPINE - 0.4
+X_IF        = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
 
 # LO risers on the spine, global x; each net sees the same crossings over both channels
 RISER = {"lol_p": -2.1, "lou_n": -0.7, "lou_p": 0.7, "lol_n": 2.1}
