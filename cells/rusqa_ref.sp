@@ -57,9 +57,11 @@ xmsum  bias_gate   bias_gate   vdd        vdd   sg13_hv_pmos  w=35e-6  l=1e-6  n
 * Outputs
 * ------------------------------------------------------------------------------
 
-* Gm mirrors, 25 units
-xmgi   igm_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=125e-6  l=1e-6  ng=25  as=24.5e-12  ad=24.5e-12  ps=139.8e-6  pd=139.8e-6
-xmgq   igm_q       bias_gate   vdd        vdd   sg13_hv_pmos  w=125e-6  l=1e-6  ng=25  as=24.5e-12  ad=24.5e-12  ps=139.8e-6  pd=139.8e-6
+* Gm mirrors, 26 units
+* One unit over the 25 of the plan, to give the upper-quad loads a margin
+* over their 0.4 V drop at ss_cold, 3.135 V and -40 C, on the drawn core.
+xmgi   igm_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=130e-6  l=1e-6  ng=26  as=26.2e-12  ad=24.7e-12  ps=150.48e-6  pd=139.88e-6
+xmgq   igm_q       bias_gate   vdd        vdd   sg13_hv_pmos  w=130e-6  l=1e-6  ng=26  as=26.2e-12  ad=24.7e-12  ps=150.48e-6  pd=139.88e-6
 
 * follower sinks, 12 units
 xmfi   ief_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=60e-6  l=1e-6  ng=12  as=12.9e-12  ad=11.4e-12  ps=75.16e-6  pd=64.56e-6
