@@ -66,8 +66,8 @@ xqu2b3 if_n lou_p  ce_n gnd npn13G2 Nx=1
 xqu2b4 if_n lou_p  ce_n gnd npn13G2 Nx=1
 
 * loads and IF filter
-xrlp   vdd if_p gnd rppd w=8e-6 l=6.0e-6                    $ 204 ohm, 48 um^2 for offset
-xrln   vdd if_n gnd rppd w=8e-6 l=6.0e-6
+xrlp   vdd if_p gnd rppd w=8e-6 l=6.3e-6                    $ 214 ohm, 50 um^2 for offset
+xrln   vdd if_n gnd rppd w=8e-6 l=6.3e-6
 xcfp   if_p vdd cap_cmim w=18e-6 l=18e-6                    $ 0.49 pF, pole near 1.6 GHz
 xcfn   if_n vdd cap_cmim w=18e-6 l=18e-6
 xcm    ibias gnd cap_cmim w=10e-6 l=10e-6                   $ 150 fF, mirror node AC ground

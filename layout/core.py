@@ -172,7 +172,7 @@ LO_TRACKS = {net: [] for net in RISER}
 # Kit devices
 # ------------------------------------------------------------------------------
 
-load_half   = pcell("rppd", w="4u",  l="6u")
+load_half   = pcell("rppd", w="4u",  l="6.3u")
 degen_half  = pcell("rppd", w="10u", l="0.5u")
 mirror_res  = pcell("rppd", w="5u",  l="0.5u")
 bias_res    = pcell("rppd", w="1u",  l="9.35u")
