@@ -23,26 +23,26 @@ GROUPS  ?= lower,upper,gm,loads,followers,lobuf,ref,other,all
 # Simulation
 # ------------------------------------------------------------------------------
 
-typ: probes
+typ: probes gds
 	signoff sim $(CONFIG) mixer --corner tt --at vdd=3.3 --at vlo=1.3 --at temp=27
 
-phase: probes
+phase: probes gds
 	$(PYTHON) -m rusqa.sweep --config $(CONFIG) --coarse $(PHASES) --fine=$(FINE) \
 	    --csv doc/phase_tt.csv --png doc/phase_tt.png
 
 offset-breakdown:
 	$(PYTHON) -m rusqa.breakdown --samples $(SAMPLES) --jobs $(JOBS) --groups $(GROUPS)
 
-corners: probes
+corners: probes gds
 	signoff run $(CONFIG)
 
 signoff: corners
 
 # recorded runs, not in CI
-crossings: probes
+crossings: probes gds
 	signoff sim benches/crossings.toml mixer startup refloop --corner $(CROSSED) --out build/crossings
 
-bandedges: probes
+bandedges: probes gds
 	signoff sim $(CONFIG) mixer --corner $(CORNERS) --at flo=76e9,80e9 --out build/bandedges
 
 probes:

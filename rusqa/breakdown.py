@@ -156,7 +156,9 @@ def table(rows, samples):
 def simulate(root, folder, samples, jobs):
     config = copy_config(root, folder, DECK)
     run = folder / "run"
-    command = ["signoff", "sim", str(config.relative_to(root)), "offset", "--corner", "tt",
+    # The schematic copies carry the per-instance switches; the drawn core's
+    # extraction would draw every instance's mismatch.
+    command = ["signoff", "sim", str(config.relative_to(root)), "offset", "--corner", "tt", "--schematic",
                "--samples", str(samples), "-j", str(jobs), "--out", str(run.relative_to(root))]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
