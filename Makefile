@@ -17,7 +17,7 @@ SAMPLES ?= 30
 JOBS    ?= 2
 GROUPS  ?= lower,upper,gm,loads,followers,lobuf,ref,other,all
 
-.PHONY: typ phase corners signoff crossings bandedges trimcode offset-breakdown test probes gds layout lvs pex picture model datasheet
+.PHONY: typ phase corners signoff crossings bandedges trimcode schematic offset-breakdown test probes gds layout lvs pex picture model datasheet
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -67,6 +67,24 @@ pex: gds
 
 picture: gds
 	$(KLAYOUT) -r layout/picture.py
+
+# ------------------------------------------------------------------------------
+# Schematic column
+# ------------------------------------------------------------------------------
+# The mixer bench on the schematic at every corner, through a copy of the deck
+# whose probes name the core's inner nets as the schematic does. Not in CI.
+
+SCHEM := build/schematic
+
+schematic: probes
+	rm -rf $(SCHEM) && mkdir -p $(SCHEM)/benches
+	ln -s ../../top $(SCHEM)/top
+	ln -s ../../models $(SCHEM)/models
+	cp benches/mixer.sp benches/rx.inc $(SCHEM)/benches/
+	$(PYTHON) -m rusqa.probes $(SCHEM)/benches --schematic
+	printf '%s\n' 'include = "signoff/rusqa.toml"' '' '[[bench]]' 'name    = "mixer_schematic"' \
+	    'deck    = "$(SCHEM)/benches/mixer.sp"' 'post    = "python3 -m rusqa.post mixer"' > $(SCHEM)/schematic.toml
+	signoff sim $(SCHEM)/schematic.toml mixer_schematic --schematic --corner $(CORNERS) --out $(SCHEM)/run
 
 # ------------------------------------------------------------------------------
 # LO trim code 11

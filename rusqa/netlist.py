@@ -86,7 +86,7 @@ def hbts(subcircuits, top, prefix, drawn=DRAWN):
     return found
 
 
-def project_hbts(top="rusqa_rx", prefix="xrx", nets=None, root=ROOT):
+def project_hbts(top="rusqa_rx", prefix="xrx", nets=None, root=ROOT, drawn=DRAWN):
     """HBTs of the project's netlists under one instance of top, whose ports connect to nets."""
     paths = sorted(path for pattern in SOURCES for path in Path(root).glob(pattern))
     subcircuits = read_subcircuits(paths)
@@ -97,5 +97,5 @@ def project_hbts(top="rusqa_rx", prefix="xrx", nets=None, root=ROOT):
     if len(nets) != len(ports):
         raise NetlistError(f"{top} has {len(ports)} ports, {len(nets)} nets given")
     subcircuits[f"{top}__bench"] = (list(nets), [[prefix, *nets, top]])
-    found = hbts(subcircuits, f"{top}__bench", "")
+    found = hbts(subcircuits, f"{top}__bench", "", drawn)
     return [(path.lstrip("."), cell, *(node.lstrip(".") for node in terminals)) for path, cell, *terminals in found]

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from rusqa.netlist import ROOT, project_hbts
+from rusqa.netlist import DRAWN, ROOT, project_hbts
 
 BENCH_NETS = "vdd vlo 0 rf_p rf_n lo_p lo_n ifi_p ifi_n ifq_p ifq_n 0 vdd".split()
 
@@ -76,10 +76,15 @@ def probe_lines(devices):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
-    devices = project_hbts("rusqa_rx", "xrx", BENCH_NETS)
+    mode = argv[2] if len(argv) > 2 else ""
+    if mode not in ("", "--check", "--schematic"):
+        print(f"unknown option {mode}: use --check or --schematic", file=sys.stderr)
+        return 2
+    # --schematic names the drawn core's inner nets as its schematic does
+    devices = project_hbts("rusqa_rx", "xrx", BENCH_NETS, drawn=() if mode == "--schematic" else DRAWN)
     saves, measures = probe_lines(devices)
     files = {folder / "probes.inc": saves, folder / "probes_ctl.inc": measures}
-    if len(argv) > 2 and argv[2] == "--check":
+    if mode == "--check":
         stale = [str(path) for path, lines in files.items() if not path.exists() or path.read_text() != "\n".join(lines) + "\n"]
         if stale:
             print(f"{', '.join(stale)} out of date: run python3 -m rusqa.probes", file=sys.stderr)
