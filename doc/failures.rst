@@ -610,3 +610,55 @@ the input capacitance that the RF match was tuned for, so the match and
 the LO alignment would have to be redone before its offset can be judged
 at the gain rows' limits. The row stays on the pending list with its worst
 figure, 72.0 mV.
+
+1.20 Gain lost on the first drawing of the core
+-----------------------------------------------
+
+The first drawing placed each quad as one row of sixteen HBTs. On its
+extraction (C only) each ce net carried 23.7 to 26.6 fF of wiring, each cg
+net 21 to 24 fF and each LO net 34 fF, 13.3 fF of it to its partner, against
+the 3 and 8 fF that the schematic had estimated. The ce pole fell from 411
+to 126 GHz (``signoff sim signoff/rusqa_core.toml corepole --corner tt``),
+the LO swing at the quad bases from 0.41 to 0.17 V a side, and the gain at
+tt from 6.61 and 6.48 dB to 1.57 and 2.02 dB (``make typ``). Retuning the
+quad-base shunt inductor alone brought the swing back to 0.40 V but the gain
+down to 0.36 and 0.87 dB, because the 2f common-mode trap shares that
+inductor.
+
+Fixes, each run with ``signoff sim signoff/rusqa.toml mixer --corner tt``
+on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain I, Q at tt
+   * - compact floorplan: each quad a 4 by 8 array of alternating lower and
+       upper rows beside the LO spine, ce 18.7 to 19.1 fF, cg 19 to 19.8 fF,
+       LO 21.4 to 22.0 fF with 1.7 to 3.1 fF to the partner, ce pole
+       160 GHz
+     - 2.54, 2.84 dB
+   * - one more Gm mirror unit (26, 4 % more transconductor current) and
+       loads of 214 ohm in place of 204 ohm
+     - 3.28, 3.58 dB
+   * - quad-base shunt inductor 200 to 140 pH and 2f trap capacitors 20 to
+       28 fF, which puts the LO swing's peak at tt
+     - 3.66, 3.95 dB
+
+The extra current and load were also needed for the core's own row: the
+first drawing met core_load_drop at ss_cold by 0.3 mV, and the changes give
+0.4315 V there (``signoff run signoff/rusqa_core.toml``). The floorplan is
+close to what the kit's cell allows, because the npn13G2 cell's own metal
+and pin pads already put about 10 fF on each ce net.
+
+1.21 Highest Vce at ff_cold on the drawn core
+---------------------------------------------
+
+With the shunt inductor still at 200 pH the extracted core gave 0.63 V of
+LO a side at the quad bases at ff_cold and a highest Vce of 1.529 V against
+the 1.5 V row (``signoff run signoff/rusqa.toml``, before the retune of
+1.20). Cause: the quad-base network was tuned below the LO at tt, so the
+fast corner's smaller capacitances brought it onto resonance. The retune
+of 1.20 moves the peak to tt and gave 1.481 V at ff_cold (``signoff sim
+signoff/rusqa.toml mixer --corner ff_cold --at vdd=3.465 --at vlo=1.365 --at
+temp=-40``).
