@@ -357,7 +357,9 @@ in-phase bench and thirty 3 ns offset samples.
 
 Fix, each step checked at tt on the schematic against the 8 ns bench. The
 IF is fitted (offset, cosine and sine) over 130 LO periods, a third of the
-IF period, after 1.8 ns of settling, so a run is 3.47 ns long. A larger
+IF period, after 1.8 ns of settling, so a run is 3.47 ns long. The in-phase
+bench settles 2.5 ns, because its null settles more slowly (19.19 dB
+against 19.13 dB over the IF period from 3 to 8 ns). A larger
 step cap with gear integration damps the 156 GHz RF: at 0.2 ps the gain
 read 0.2 dB low. Trapezoidal integration at 0.2 ps agreed with gear at
 0.1 ps within 0.02 dB and 0.1 mV of stress, at about 60 % of the processor
@@ -367,10 +369,12 @@ buffers' lowest Vcb within 1 mV, and the upper quads' lowest Vcb 5.7 mV
 lower (-0.0647 V against -0.0589 V), which is the safe side of that row's
 lower limit. The upper-quad Vcb needs about 2.5 ns to settle within 1 mV,
 because vbu and the IF load nodes drift as the LO turns on, and 0.7 ns more
-on every mixer run did not fit the budget. The offset is averaged over the last 23 LO
-periods of a 1 ns run, within 6.3 % of the 2 to 3 ns average on five fixed
-seeds. make typ pins the tt conditions so that it makes one run, not
-three.
+on every mixer run did not fit the budget. The offset is averaged over the
+last 23 LO periods of a 0.8 ns run, within 3.3 % of the 2 to 3 ns average on
+four of five fixed seeds and 9.5 % low on the smallest (4.9 against
+5.4 mV). make typ pins the tt conditions so that it makes one run, not
+three. The whole .ci/run then comes to about 100 CPU-minutes (README,
+section 7).
 
 1.16 make typ failed on a fresh clone
 -------------------------------------
