@@ -68,10 +68,8 @@ xlstepn  mid_n   out_n                   ind       l={lstep}
 * 78 GHz, because for common-mode LO the quads are emitter followers into
 * capacitive emitter nodes, with a negative input resistance that makes the
 * buffer and quads oscillate when left undamped.
-* 140 pH puts the swing's peak at tt on the drawn core, so that the slow
-* and fast corners fall on either side of it.
-xlctp    out_p   ctr                     ind       l=140p
-xlctn    out_n   ctr                     ind       l=140p
+xlctp    out_p   ctr                     ind       l=200p
+xlctn    out_n   ctr                     ind       l=200p
 xrfeed   ctr     vb      gnd             rppd      w=1e-6      l=0.88e-6
 xrdamp   ctr     damp    gnd             rppd      w=10e-6     l=0.5e-6
 xcdamp   damp    gnd                     cap_cmim  w=5.2e-6    l=5.2e-6
@@ -80,10 +78,10 @@ xcdamp   damp    gnd                     cap_cmim  w=5.2e-6    l=5.2e-6
 * Common-mode trap at twice the LO
 * ------------------------------------------------------------------------------
 * The switching quads draw about 5 mA per side at twice the LO, all common
-* mode. Each 28 fF cap in series with twice the centre inductor resonates
+* mode. Each 20 fF cap in series with twice the centre inductor resonates
 * near 155 GHz and shorts it, while the differential LO sees only the caps.
-xctrapp  out_p   trap                    cap_cmim  w=4.36e-6   l=4.36e-6
-xctrapn  out_n   trap                    cap_cmim  w=4.36e-6   l=4.36e-6
+xctrapp  out_p   trap                    cap_cmim  w=3.65e-6   l=3.65e-6
+xctrapn  out_n   trap                    cap_cmim  w=3.65e-6   l=3.65e-6
 xltrap   trap    gnd                     ind       l=26p
 
 * ------------------------------------------------------------------------------
