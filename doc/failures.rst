@@ -188,6 +188,9 @@ therefore not what softens the switching. The switches' emitter and base
 resistance remain as the cause, and the depth rises only with the swing at
 the switching junctions.
 
+All five attempts were made on the schematic. On the drawn core the null
+deepens to 34.6 dB and the row is met (section 1.23).
+
 1.8 IF offset far above its budget
 ----------------------------------
 
@@ -646,7 +649,7 @@ on the extracted core:
        loads of 214 ohm in place of 204 ohm
      - 3.28, 3.58 dB
    * - quad-base shunt inductor 200 to 140 pH and 2f trap capacitors 20 to
-       28 fF, which puts the LO swing's peak at tt
+       28 fF, which puts the LO swing's peak at tt (not kept, section 1.21)
      - 3.66, 3.95 dB
 
 The extra current and load were also needed for the core's own row: the
@@ -658,11 +661,45 @@ and pin pads already put about 10 fF on each ce net.
 1.21 Highest Vce at ff_cold on the drawn core
 ---------------------------------------------
 
-With the shunt inductor still at 200 pH the extracted core gave 0.63 V of
-LO a side at the quad bases at ff_cold and a highest Vce of 1.529 V against
-the 1.5 V row (``signoff run signoff/rusqa.toml``, before the retune of
-1.20). Cause: the quad-base network was tuned below the LO at tt, so the
-fast corner's smaller capacitances brought it onto resonance. The retune
-of 1.20 moves the peak to tt and gave 1.481 V at ff_cold (``signoff sim
-signoff/rusqa.toml mixer --corner ff_cold --at vdd=3.465 --at vlo=1.365 --at
-temp=-40``).
+The extracted core gives 0.63 V of LO a side at the quad bases at ff_cold
+and a highest Vce of 1.529 V against the 1.5 V row (``signoff run
+signoff/rusqa.toml``, 2026-12-20, in the project). Cause: the quad-base
+network is tuned below the LO at tt, so the fast corner's smaller
+capacitances bring it onto resonance. A retune that puts the peak at tt
+(shunt inductor 140 pH, trap capacitors 28 fF) gave 1.481 V at ff_cold and
+3.66 and 3.95 dB at tt, but it moved the in-phase null from 1 degree to
+about -42 degrees, and the in-phase rejection fell from 34.6 to 9.1 dB
+(same run with the retune, and ``signoff sim signoff/rusqa.toml phase
+--corner tt --at lo_phase=-40,-25,-10,5,20,35``). Near resonance the phase
+at each level's quad bases follows its load, and the lower and upper quads
+load their networks differently. Moving the LO alignment section from 50 to
+8 degrees put the null back near 5 degrees but cut the gain at 90 degrees to
+-6.7 dB (``--at lo_phase=-10,0,10,90`` on a copy). The network that holds
+the alignment is kept, and vce_max stays on the pending list with 1.529 V.
+Holding the swing across corners (section 1.11) would mend both.
+
+1.22 I/Q imbalance and upper-quad Vcb at the fast corners
+---------------------------------------------------------
+
+On the drawn core Q gains more than I, 0.30 dB at tt, 0.97 dB at ff_cold
+and 1.10 dB at ff_hot against the 1 dB row, while the schematic gives 0.15,
+0.01 and 0.02 dB (``make schematic``). The difference grows with the LO
+swing, which the fast corners raise to 0.63 V a side. The cause is not
+found; the ce and cg nets of the two channels carry the same wiring within
+0.4 fF. The same LO swing takes the upper quad's collector 0.41 V below its
+base at ff_cold, 3.135 V and -40 C (with the retune of section 1.21), past
+the -0.3 V row. Both stay on the pending list.
+
+1.23 In-phase rejection on the drawn core
+-----------------------------------------
+
+On the extracted core the in-phase null deepens: the inphase bench gives
+34.6 dB at tt (``signoff run signoff/rusqa.toml``, 2026-12-20, in the
+project), against 19.2 dB on the schematic, and the fine sweep puts the null
+near +1 degree (``signoff sim signoff/rusqa.toml phase --corner tt --at
+lo_phase=-8,0,8,75,90,105,120`` before the loads went to 214 ohm: -19.0,
+-36.6 and -23.7 dB of I gain at -8, 0 and 8 degrees). The ce node's
+larger capacitance (section 1.20) lowers its pole to 160 GHz, which shifts
+the 78 GHz and 234 GHz products so that the null fills in less. The row is
+met on the drawn core, so the out-of-reach route of section 1.7 is not
+taken.
