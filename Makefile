@@ -40,7 +40,7 @@ signoff: corners
 
 # recorded runs, not in CI
 crossings: probes gds
-	signoff sim benches/crossings.toml mixer startup refloop --corner $(CROSSED) -j 3 --out build/crossings
+	signoff sim benches/crossings.toml mixer startup refloop --corner $(CROSSED) --out build/crossings
 
 bandedges: probes gds
 	signoff sim $(CONFIG) mixer --corner $(CORNERS) --at flo=76e9,80e9 --out build/bandedges

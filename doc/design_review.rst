@@ -39,7 +39,8 @@ pending list.
        LO buffer, and a lumped LO alignment section in the upper LO path.
        The measured pole lies at 296 GHz, not 440 GHz, and the row reaches
        19.2 dB on the schematic after five recorded attempts (section 1.7).
-       On the drawn core the null deepens and the row is met (RESULT_INPHASE).
+       On the drawn core the null deepens and the row is met, 34.6 dB at
+       tt (section 1.23).
      - inphase bench at tt; cepole and switching block runs; make phase
    * - R2
      - HBT mismatch was missing from the offset budget, so the worst of 30
@@ -61,9 +62,10 @@ pending list.
      - serious
      - vbl and vbu follow Vbe through Vbe multipliers in the reference, set to
        the windows recomputed at the switch currents, and both take one vdd
-       share (S3). load_drop, vce_max and vcb_upper are met on the drawn
-       core (RESULT_STACK).
-     - mixer bench, rows vcb_upper, load_drop and vce_max
+       share (S3). On the schematic all three rows are met. On the drawn
+       core load_drop is met, while vce_max and vcb_upper miss at ff_cold,
+       where its LO network gives 0.63 V a side (sections 1.21, 1.22).
+     - open: mixer bench, rows vcb_upper, vce_max; load_drop
    * - R5
      - The LO buffer could not give the planned swing within its own Vce and
        Vcb limits.
@@ -109,7 +111,7 @@ pending list.
      - The drawn LO nets differ by at most 0.22 fF between the lower and
        upper pairs and by 0.52 fF between p and n (core bench, extracted).
        The fine sweep on the drawn core puts the null within 2 degrees of 0
-       (RESULT_NULL).
+       near +1 degree (section 1.23).
      - core bench figures; phase bench fine sweep on the drawn core
    * - R11
      - Two sections used different degeneration drops.
@@ -144,15 +146,16 @@ pending list.
        an unnamed code.
      - serious
      - Code table and default in the README. Every row runs at the default
-       code. make trimcode runs vce_max and vcb_upper at the highest code;
-       RESULT_TRIM.
+       code. make trimcode runs vce_max and vcb_upper at the highest code.
+       Only ff_cold was run, on the schematic: vce_max 1.398 V, vcb_upper
+       about -0.30 V.
      - open: make trimcode, section 1.14
    * - D3
      - The resonant LO path was only checked at 78 GHz.
      - serious
      - make bandedges runs the mixer bench at 76 and 80 GHz LO at every
-       corner; RESULT_BAND.
-     - make bandedges
+       corner. It has not been run on the drawn core yet.
+     - open: make bandedges
    * - D4
      - Peaking inductors at the upper common-emitter nodes could not be
        connected once the core was drawn.

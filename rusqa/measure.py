@@ -37,23 +37,29 @@ def read_columns(path, count):
     return time, [data[:, 2 * k + 1] for k in range(count)]
 
 
+def window_trace(time, value, start, stop):
+    """A trace as float arrays, checked to be finite and to span start to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("a trace needs time and value of one length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("trace holds NaN or infinite values")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return time, value
+
+
 def phasor(time, value, freq, stop, periods=1):
     """Complex amplitude at freq from an exact integral over whole periods ending at stop.
 
     The result is the peak amplitude with the phase of a cosine, so a trace
     A cos(2 pi f t + p) gives A exp(j p).
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or time.size != value.size:
-        raise MeasureError("phasor needs time and value of one length, at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("phasor input holds NaN or infinite values")
     if freq <= 0:
         raise MeasureError("phasor needs a positive frequency")
     start = stop - periods / freq
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    time, value = window_trace(time, value, start, stop)
     grid = np.linspace(start, stop, 64 * int(round(freq * (stop - start) * 1)) + 4097)
     sample = np.interp(grid, time, value)
     kernel = np.exp(-2j * math.pi * freq * grid)
@@ -67,16 +73,9 @@ def fitted_phasor(time, value, freq, start, stop):
     of periods of any faster tone (the LO), it also cancels that tone.
     The phase convention is that of phasor.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or time.size != value.size:
-        raise MeasureError("fitted phasor needs time and value of one length, at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("fitted phasor input holds NaN or infinite values")
     if freq <= 0 or not stop > start:
         raise MeasureError("fitted phasor needs a positive frequency and a window")
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    time, value = window_trace(time, value, start, stop)
     grid = np.linspace(start, stop, 200001)
     sample = np.interp(grid, time, value)
     angle = 2 * math.pi * freq * grid
