@@ -11,8 +11,9 @@ shown by a concrete failing case worked through the plan. A second set of
 cases (D1 to D4) was found later by reading the plan and the specification,
 and each was checked against the design as built. A second-stage review (S1
 to S7) read the first cut's netlists, waveforms and a whole sign-off run,
-and the plan for the corners, the drawn core and the model. No limit was
-eased for any finding. Section numbers below refer to the Rusqa design
+and the plan for the corners, the drawn core and the model. The crossed
+corners (X1 to X3) were run once outside CI at the crossings that the
+specification's ranges allow. No limit was eased for any finding. Section numbers below refer to the Rusqa design
 failures record.
 
 2. Findings
@@ -48,7 +49,7 @@ pending list.
      - blocking
      - Every HBT is an Nx = 1 instance. Followers use twelve instances a side
        (eight gave 1.59 mV sigma against the 1.3 mV share), quad switches
-       four, loads 50 um^2. The row is still far off (RESULT_OFFSET worst
+       four, loads 50 um^2. The row is still far off (37.7 mV worst
        of 30 on the drawn core), from capacitive LO feedthrough in the quads
        that the plan's budget left out (S1).
      - open: offset bench, 30 fixed-seed samples; make offset-breakdown
@@ -173,7 +174,7 @@ pending list.
        the upper quad rectifies (section 1.18). Shunt peaking at the ce
        ports and a wider quad bias spacing left it unchanged; a smaller load
        with a doubled transconductor cut it but lost the gain (section
-       1.19). The drawn core gives RESULT_OFFSET worst of 30.
+       1.19). The drawn core gives 37.7 mV worst of 30.
      - open: offset bench, 30 samples; make offset-breakdown; offcore
        block run
    * - S2
@@ -226,3 +227,23 @@ pending list.
        block's current at 3 us against the on-state operating point. The
        startup_open fault reads 77.8 % at tt (section 1.17).
      - startup bench at every corner; fault startup_open
+   * - X1
+     - A slow process with fast passives at 3.135 V and 125 C gives -2.80
+       and -1.92 dB of gain (make crossings).
+     - serious
+     - Same cause as ss_hot, the LO swing at the quad bases (0.21 V a
+       side). Not mended; listed as crossing_slow_hot.
+     - open: make crossings
+   * - X2
+     - A fast process at 3.135 V and 125 C gives 1.04 dB of I/Q imbalance.
+     - serious
+     - Same cause as ff_hot (section 1.22). Not mended; listed as
+       crossing_fast_hot_low.
+     - open: make crossings
+   * - X3
+     - A fast process with slow passives at 3.135 V and -40 C takes the
+       upper quad's Vcb to -0.429 V.
+     - serious
+     - Same cause as ff_cold (section 1.22). Not mended; listed as
+       crossing_fast_slowpass.
+     - open: make crossings

@@ -686,9 +686,9 @@ and 1.10 dB at ff_hot against the 1 dB row, while the schematic gives 0.15,
 0.01 and 0.02 dB (``make schematic``). The difference grows with the LO
 swing, which the fast corners raise to 0.63 V a side. The cause is not
 found; the ce and cg nets of the two channels carry the same wiring within
-0.4 fF. The same LO swing takes the upper quad's collector 0.41 V below its
-base at ff_cold, 3.135 V and -40 C (with the retune of section 1.21), past
-the -0.3 V row. Both stay on the pending list.
+0.4 fF. The same LO swing takes the upper quad's collector 0.51 V below its
+base at ff_cold, 3.135 V and -40 C (0.41 V with the retune of section 1.21),
+past the -0.3 V row. Both stay on the pending list.
 
 1.23 In-phase rejection on the drawn core
 -----------------------------------------

@@ -28,7 +28,7 @@ Each leaf block is one subcircuit in cells/. The table lists them.
 | Cell | Contents | Rail |
 |---|---|---|
 | rusqa_ref | delta-Vbe reference with start-up, PMOS mirrors, vbl and vbu Vbe multipliers, lotrim switches | vdd |
-| rusqa_core | two degenerated transconductors, four quads of four-instance switches, 204 ohm loads, IF filter caps | vdd |
+| rusqa_core | two degenerated transconductors, four quads of four-instance switches, 214 ohm loads, IF filter caps; drawn | vdd |
 | rusqa_lobuf | LC-loaded pair with resistor tail, input attenuator, step-up, centre-tapped quad bias feed with common-mode damping, 2f trap | vlo |
 | rusqa_ifbuf | two twelve-instance emitter followers with HV NMOS sinks | vdd |
 
@@ -54,193 +54,257 @@ cepole block run can reach the node. In top/rusqa.sp they are left
 unconnected. The LO ports, like the RF ports, must be driven through a DC
 block, because the LO buffer's input attenuator returns to its bias node.
 
-The LO trim pins select the LO-buffer bias. Every row is run at the default
-code.
+The LO trim pins select the LO-buffer bias. The sixteen main units of each
+buffer's bias copy the reference's PTAT core, so the nominal current rises
+about 17 % from 27 C to 125 C, where the buffer's gain at 78 GHz falls.
+Every row is run at the default code.
 
 | lotrim1 | lotrim0 | LO-buffer bias | Note |
 |---|---|---|---|
 | gnd | gnd | 0.8 of nominal | |
 | gnd | vdd | 0.9 of nominal | |
-| vdd | gnd | nominal, 0.5 mA into each buffer's replica | default |
+| vdd | gnd | nominal, 0.5 mA into each buffer's replica at tt | default |
 | vdd | vdd | 1.1 of nominal | highest current |
 
 ## 3. Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-the run `signoff run signoff/rusqa.toml` made on 2026-12-19 by .ci/run on a
-clean clone. Conditions are those of the specification: RF 156.2 GHz at
--40 dBm available at each transconductor input, LO 78 GHz at 0 dBm per phase,
-IF 200 MHz into 2 kohm and 0.2 pF. Gain is the peak differential IF voltage
+Every row of signoff/rusqa.toml runs on the drawn core, extracted (C only)
+by signoff from build/layout/rusqa_core.gds, with the reference, LO buffers
+and followers as schematics. The extracted column below comes from the run
+`signoff run signoff/rusqa.toml` made by .ci/run on a clean clone on
+2026-12-20. The schematic column comes from `make schematic`
+on the same design, whose schematic carries no estimated wire loads.
+Conditions are those of the specification: RF 156.2 GHz at -40 dBm
+available at each transconductor input, LO 78 GHz at 0 dBm per phase, IF
+200 MHz into 2 kohm and 0.2 pF. Gain is the peak differential IF voltage
 over 4.47 mV, ahead of the RF match.
+
+The table gives every row at every corner it names, on the drawn core.
+Status names the row's state in that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| I conversion gain (dB) | 3 at tt, 0 at every corner | 6.61 | 5.41 | 0.55 | 9.57 | 7.24 | met |
-| Q conversion gain (dB) | 3 at tt, 0 at every corner | 6.48 | 5.71 | 0.89 | 9.43 | 7.20 | met |
-| I/Q gain imbalance (dB) | at most 1 | 0.14 | 0.30 | 0.34 | 0.14 | 0.05 | met |
-| I/Q phase error (degrees) | at most 5 | 0.75 | 3.38 | 3.84 | 2.43 | 1.91 | met |
-| in-phase rejection (dB) | at least 20, tt | 19.2 | | | | | unmet, pending |
-| power (mW) | at most 200, tt | 90.1 | | | | | met |
-| highest Vce, corner rails (V) | at most 1.5 | 1.29 | 1.28 | 1.11 | 1.38 | 1.35 | see the row at the top rails below |
-| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.35 | 1.30 | 1.36 | 1.38 | 1.35 | met |
-| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.428 | 0.404 | | 0.445 | | met |
-| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.327 | -0.169 | | -0.380 | | unmet, pending |
-| IF offset, worst of 30 samples (mV) | at most 10, tt | 72.0 | | | | | unmet, pending |
-| bias settle error 2 us after the ramp (%) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
-| reference loop gain margin (dB) | at least 6 | 10.2 | 10.0 | 10.2 | 10.1 | 10.4 | met |
+| I conversion gain (dB) | 3 at tt, 0 at every corner | 3.28 | 2.43 | -3.13 | 5.74 | 3.02 | unmet at ss_hot, pending |
+| Q conversion gain (dB) | 3 at tt, 0 at every corner | 3.58 | 2.87 | -2.68 | 6.70 | 4.12 | unmet at ss_hot, pending |
+| I/Q gain imbalance (dB) | at most 1 | 0.30 | 0.44 | 0.46 | 0.97 | 1.10 | unmet at ff_hot, pending |
+| I/Q phase error (degrees) | at most 5 | 1.67 | 2.83 | 1.65 | 3.60 | 3.70 | met |
+| in-phase rejection (dB) | at least 20, tt | 34.6 | | | | | met |
+| power (mW) | at most 200, tt | 92.8 | | | | | met |
+| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.331 | 1.281 | 1.321 | 1.529 | 1.422 | unmet at ff_cold, pending |
+| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.454 | 0.431 | | 0.478 | | met |
+| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.217 | -0.023 | | -0.514 | | unmet at ff_cold, pending |
+| IF offset, worst of 30 samples (mV) | at most 10, tt | 37.7 | | | | | unmet, pending |
+| bias settle error 2 us after the ramp (%) | at most 10 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
+| reference loop gain margin (dB) | at least 6 | 10.18 | 9.99 | 10.23 | 10.14 | 10.35 | met |
 | input P1dB (dBm), model | at least -25 | | | | | | model not built, pending |
 | model agreement (dB) | at most 1 | | | | | | model not built, pending |
 | DSB noise figure (dB), stretch | at most 22 | | | | | | no bench yet |
 
+The mixer bench also prints figures that no row judges. They are given
+below at each corner's own rails, on the drawn core (the same run) and on
+the schematic (`make schematic`, 2026-12-20).
+
+| Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| I / Q gain (dB) | schematic | 7.37 / 7.22 | 6.11 / 6.49 | 1.76 / 2.15 | 9.65 / 9.64 | 7.75 / 7.73 |
+| I/Q gain imbalance (dB) | schematic | 0.15 | 0.37 | 0.38 | 0.01 | 0.02 |
+| I/Q phase error (degrees) | schematic | 0.45 | 3.14 | 3.94 | 2.53 | 1.86 |
+| highest Vce (V) | schematic | 1.278 | 1.283 | 1.111 | 1.364 | 1.321 |
+| LO swing at the quad bases, lower / upper (V) | extracted | 0.39 / 0.38 | 0.20 / 0.20 | 0.17 / 0.18 | 0.63 / 0.65 | 0.63 / 0.64 |
+| LO swing at the quad bases, lower / upper (V) | schematic | 0.41 / 0.38 | 0.29 / 0.29 | 0.26 / 0.26 | 0.38 / 0.35 | 0.44 / 0.41 |
+| lower-quad lowest Vcb (V) | extracted | 0.005 | 0.011 | 0.117 | -0.059 | 0.005 |
+| lower-quad lowest Vcb (V) | schematic | -0.034 | -0.020 | 0.087 | -0.085 | -0.040 |
+| upper-quad lowest Vcb (V) | schematic | -0.041 | -0.107 | 0.098 | 0.027 | 0.101 |
+
+signoff labels these runs "on the schematic" because the reference, LO
+buffers and followers are schematics; the core in them is the extracted
+one, as the run folders' netlists show.
+
+The LO swing at the quad bases, a side, runs from 0.17 V (ss_hot) to
+0.63 V (ff_cold) on the drawn core, against 0.39 V at tt, and the schematic
+spans 0.26 to 0.44 V. Holding it within 15 % over the corners needs an LO
+buffer whose gain at 78 GHz does not rest on fT (Rusqa design failures,
+section 1.11), and the spread sets the four unmet rows other than the
+offset: the gain at ss_hot, the Vce and Vcb at the fast corners and the I/Q
+imbalance at ff_hot. The offset comes from capacitive LO feedthrough in the
+quads (section 1.18). Every unmet row is on signoff/pending with its figure.
+
+The rows of the drawn core alone, from `signoff run signoff/rusqa_core.toml`
+in the same CI run, are given below.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| LVS | 102 devices and 20 ports match |
+| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4315 V at ss_cold, the lowest of the three, at least 0.4 V |
+| planted fault lo_crossed (upper LO pair crossed) | caught by lvs |
+
 The planted fault startup_open (the start-up kick left open) fails the
-startup row, as it must. The last line of that run is SIGNOFF FAIL only
-because the offset and vcb_upper rows were not yet on the pending list;
-with them listed every failure is on it.
+startup row in signoff/rusqa.toml, as it must.
 
-The LO swing at the quad bases, a side, is 0.41 V (lower) and 0.38 V
-(upper) at tt, 0.26 and 0.25 V at ss_cold, 0.19 V at ss_hot and 0.45 and
-0.42 V at ff_cold. The LO buffers' lowest Vcb is -0.18 V at tt and -0.21 V
-at ff_cold. The in-phase rejection figure is from the inphase bench.
-
-The figure below, from `make phase` at tt on the schematic
-(doc/phase_tt.csv), shows the conversion gain against the phase by which
-the upper LO lags the lower one. The gain is lowest at 0 and 180 degrees
-(-12.4 dB I, -12.7 dB Q) and highest at 90 and 270 degrees (6.75 dB I,
-6.61 dB Q), and the 2-degree fine sweep puts the null at -1.03 degrees.
+The figure below, from `make phase` at tt on the schematic of the first cut
+(doc/phase_tt.csv, 2026-12-19), shows the conversion gain against the phase
+by which the upper LO lags the lower one. It has not been redrawn on the
+drawn core, where a sweep at -8, 0, 8, 75, 90, 105 and 120 degrees gave
+-19.0, -36.6, -23.7, 1.2, 3.0, 2.5 and 0.6 dB of I gain, with the loads at
+204 ohm (section 1.23).
 
 ![Conversion gain against LO phase](doc/phase_tt.png)
 
-P1dB and the model's agreement need the real-number model, which is not
-built yet, and the stretch noise row has no bench yet. All three are listed
-in signoff/pending.
-
 ## 4. Set-up and commands
 
-Two commands set up and check a fresh machine. `make typ` runs the whole
-mixer at tt and prints the I and Q conversion gain. `make test` runs the
-project's own tests of its measurement code and netlist probes.
+Two commands set up and check a fresh machine. `make typ` draws the core
+and runs the whole mixer once at tt, printing signoff's row lines with the
+I and Q conversion gain. `make test` runs the project's own tests of its
+measurement code and netlist probes.
 
 | Command | What it does |
 |---|---|
-| make typ | whole mixer at tt through `signoff sim`, prints I and Q gain |
-| make phase | gain against the lower-to-upper LO phase, 0 to 360 degrees in 30-degree steps and a 2-degree fine sweep around 0, writes doc/phase_tt.csv and doc/phase_tt.png |
+| make typ | whole mixer at tt through `signoff sim`, one run at the tt conditions |
+| make test | tests of the measurement code and probes |
 | make corners | `signoff run` on signoff/rusqa.toml, every row at every corner |
-| make test | tests of the measurement code |
 | make gds | draws the core, build/layout/rusqa_core.gds |
 | make layout | draws the core and runs the kit's KLayout DRC on one thread, fails on any error |
 | make lvs | `signoff run` on signoff/rusqa_core.toml, LVS alone |
 | make pex | `signoff extract` of the core, then `signoff run` on signoff/rusqa.toml |
 | make picture | doc/layout_core.png from the drawn core |
+| make phase | gain against the lower-to-upper LO phase, 0 to 360 degrees in 30-degree steps and a 2-degree fine sweep around 0, writes doc/phase_tt.csv and doc/phase_tt.png |
+| make schematic | the mixer bench on the schematic at every corner |
+| make crossings | the mixer, startup and refloop benches at six crossed corners (benches/crossings.toml) |
+| make bandedges | the mixer bench at 76 and 80 GHz LO at every corner |
+| make trimcode | vce_max and vcb_upper at the highest-current LO trim code |
+| make offset-breakdown | the offset by device group (SAMPLES, default 30; JOBS; GROUPS), about 8 CPU-hours at the default |
 | make model, datasheet | not built yet, listed in signoff/pending |
+
+The recorded targets (schematic, crossings, bandedges, trimcode,
+offset-breakdown, phase) are not part of CI.
 
 ## 5. Sign-off
 
 The project needs the sign-off tool `signoff`, installed on this machine
-(`signoff help`). It runs the benches in signoff/rusqa.toml at every corner
-and holds each figure to the limits in signoff/rusqa.limits.toml, an exact
-copy of the locked limits. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
-which CI prints.
+(`signoff help`), and KLayout, Magic and Netgen, which it calls. CI runs it
+on both configurations: signoff/rusqa.toml holds every row of the
+specification at every corner, and signoff/rusqa_core.toml holds the drawn
+core's DRC, LVS, extraction, its own row and the layout fault. Each
+includes an exact copy of its locked limits. Only a last line of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in signoff/pending, which CI prints.
 
-## 6. Block runs
+signoff renames a probe of an extracted cell's inner net only where the
+cell's instance begins the probe's path, and the mixer decks reach the core
+as xrx.xmix.xcore. The probe generator therefore writes the extracted names
+itself (xcore.xchi_cg_p), and a `--schematic` run of the mixer bench needs
+the copy that `make schematic` makes. This stands on the pending list as a
+tool row.
 
-The block runs below were made at tt on the schematic while the first cut
-was built. Each is a deck in benches/ that `signoff sim signoff/rusqa.toml
-NAME --corner tt` runs; none of them is a row of the specification.
+## 6. Drawn core
+
+The core is drawn by layout/core.py, a klayout.db script that places the
+kit's npn13G2 cell and one rppd, cmim or ptap1 PCell at a time. It is
+165.0 um by 113.9 um (18789 um^2), and its RF array is about 60 um by 71 um.
+The Q channel is the mirror image of the I channel about the LO spine.
+
+![Drawn core](doc/layout_core.png)
+
+Each channel's quads form one array of four HBT columns and eight rows
+beside the spine, lower and upper rows alternating, so that each upper
+switch sits on the lower switch that feeds it. Each switch's four instances
+sit in diagonal 2 by 2 blocks and share the array's centre. The
+transconductor's two rows lie directly under the quads in common-centroid
+order, the loads are interdigitated, and the IF filter capacitors sit over
+the loads. The LO nets rise on the spine and cross the rows on Metal4 and
+Metal5.
+
+The figures below compare the extracted core with its schematic. The poles
+come from `signoff sim signoff/rusqa_core.toml corepole --corner tt` with and
+without `--schematic`, and the capacitances from the core bench's post step.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| ce node pole | 411 GHz | 160 GHz |
+| cg node pole, with the transconductor's alpha | 117 GHz | 110 GHz |
+| wiring of each ce net | none | 18.7 to 19.1 fF |
+| wiring of each cg net | none | 19.0 to 19.8 fF |
+| wiring of each LO net | none | 21.4 to 22.0 fF, 1.7 to 3.1 fF to its partner |
+| largest p to n difference of an LO net to any ce or cg net | none | 0.22 fF |
+| largest lower to upper LO net difference | none | 0.22 fF |
+
+A first drawing with each quad in one row of sixteen HBTs carried 24 to
+27 fF on each ce net and 34 fF on each LO net and lost 5 dB of gain
+(section 1.20). The npn13G2 cell's own metal and pin pads put about 10 fF
+on each ce net, so the present floorplan is near what the cell allows.
+
+## 7. Block runs
+
+The block runs below are decks in benches/ that `signoff sim
+signoff/rusqa.toml NAME --corner tt` runs; none of them is a row of the
+specification. The first three were made on the schematic of the first
+cut.
 
 | Run | Deck | Result |
 |---|---|---|
 | pole of the upper quad's common-emitter node | cepole | 296 GHz, a lag of 17.7 degrees at 78 GHz and 41.2 degrees at 234 GHz |
 | static switching curve of one quad, in-phase rejection against LO swing | switching | 12.1, 13.3, 14.2 and 15.1 dB at 0.31, 0.36, 0.40 and 0.45 V a side |
-| LO swing at the quad bases through the step-up network | mixer (lo_swing_lower_v, lo_swing_upper_v) | see section 3 |
-| gain after 3 ns and after 15 ns of settling | settle | I 6.61 and 6.64 dB, Q 6.48 and 6.51 dB, a shift of 0.03 dB |
+| gain after 3 ns and after 15 ns of settling, 8 ns deck | settle | I 6.61 and 6.64 dB, Q 6.48 and 6.51 dB, a shift of 0.03 dB |
+| core alone with ideal LO at 78 and 7.8 GHz, 8 seeds | offcore | offset rms 28.8 and 27.2 mV at 78 GHz, 5.5 and 4.6 mV at 7.8 GHz (section 1.18) |
 
-The settling comparison was a one-off run of the tt mixer deck extended to
-20 ns, with both windows read from the same run. benches/settle.sp repeats
-it; it was written after that run and has not been run itself. The 3 ns
-settle of the benches is kept, because self-heating moves the gain by only
-0.03 dB.
+benches/settle.sp repeats the settling comparison in the benches' present
+window and has not been run itself. The benches' timing was checked against
+the 8 ns bench on the same waveforms (section 1.15).
 
-## 7. Run time
+## 8. Crossed corners, band edges and trim code
 
-One mixer transient (8 ns at a 0.1 ps step, the whole receiver with 164
-HBTs) takes about 7.3 CPU-minutes, read from the process time of the tt run
-of the mixer bench. One offset sample (3 ns) takes 3 to 7 CPU-minutes. The
-whole of .ci/run took 42 minutes of wall time on this 8-core machine, most
-of it the 13 mixer runs and the 30 offset samples, about 340 CPU-minutes
-in all. On a 2-core machine that is near 170 minutes, beyond the 120
-minutes that CI may take, so the plan's budget of 110 CPU-minutes is not
-met yet and the benches must be made cheaper before CI moves to such a
-machine.
+`make crossings` ran the mixer, startup and refloop benches on the drawn
+core at six corners that the specification's ranges allow beyond the
+locked five (benches/crossings.toml, `signoff sim`, 2026-12-20), each with
+the rows' own conditions (top rails for vce_max, 3.135 V and -40 C for the
+headroom rows). The table gives the figures at each crossing's own
+conditions.
 
-## 8. Drawn core
+| Crossing | Process, passives | Rails, temperature | Gain I / Q (dB) | Imbalance (dB) | Highest Vce (V) | Upper-quad Vcb at 3.135 V, -40 C (V) |
+|---|---|---|---|---|---|---|
+| slow, fast passives, hot | ss, res and cap bcs | 3.135 V, 125 C | -2.80 / -1.92 | 0.87 | 1.073 | -0.078 |
+| slow, fast passives, cold | ss, res and cap bcs | 3.135 V, -40 C | 2.16 / 3.08 | 0.92 | 1.290 | -0.078 |
+| fast, slow passives, cold | ff, res and cap wcs | 3.465 V, -40 C | 6.42 / 6.68 | 0.26 | 1.461 | -0.429 |
+| fast, slow passives, hot | ff, res and cap wcs | 3.465 V, 125 C | 3.51 / 3.97 | 0.45 | 1.363 | -0.429 |
+| fast, hot, low rails | ff, bcs | 3.135 V, 125 C | 3.17 / 4.21 | 1.04 | 1.268 | not run |
+| slow, cold, top rails | ss, wcs | 3.465 V, -40 C | 2.60 / 3.04 | 0.44 | 1.281 | not run |
 
-The core (rusqa_core) is drawn by layout/core.py, a klayout.db script that
-places the kit's npn13G2 cell and one rppd or cmim PCell at a time. It is
-224.8 um by 67.1 um (15080 um^2). The Q channel is the mirror image of the
-I channel about the LO spine at the centre.
+The startup settle error stays under 0.001 % and the reference's loop gain
+margin at or above 9.7 dB at every crossing. The misses are those of the
+locked corners and have the same cause, the LO swing's spread: the gain
+with a slow process at 125 C, the I/Q imbalance at the fast corners and the
+upper-quad Vcb with a fast process at 3.135 V and -40 C. They stand on
+signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low and
+crossing_fast_slowpass. The locked corners are unchanged.
 
-![Drawn core](doc/layout_core.png)
+`make bandedges` (the mixer bench at 76 and 80 GHz LO, RF at 152.2 and
+160.2 GHz, at every corner) is built and has not been run on the drawn
+core. `make trimcode` is built; of its eight cases only ff_cold was run, on
+the schematic of the first stack fix: vce_max 1.398 V at the top rails and
+the upper-quad Vcb about -0.30 V at 3.135 V and -40 C (Rusqa design
+failures, section 1.14). Both stay on signoff/pending.
 
-Each channel stacks, from the bottom, the degeneration and bias resistors,
-the transconductor row, the lower quad and the upper quad, and above them the
-loads and the IF filter capacitors. Every quad is one row of sixteen HBTs in
-the order abcddcba abcddcba, so the four instances of each switch share one
-centroid, and each upper switch sits over the lower switch of the same
-letter. The transconductor halves are interdigitated (pnnppnnp), and the
-degeneration and load resistors are each drawn as two parallel halves in
-the order pnnp. The LO pairs run on Metal4 under the bases of their quad and
-swap places at the middle of each row, so that lol_p and lol_n (and lou_p
-and lou_n) pass every ce and cg net alike. The lower and upper LO tracks
-are drawn alike. The estimated wire loads are gone from cells/rusqa_core.sp.
+## 9. Run time
 
-### 8.1 Checks
+The table gives the processor time of each bench, measured with
+/usr/bin/time around `signoff sim` of one run at tt with `-j 1`, on this
+8-core machine with other runs beside it, and the number of runs that CI
+makes of it.
 
-The table lists the checks of signoff/rusqa_core.toml from `signoff run
-signoff/rusqa_core.toml`. The load drop is read on the extracted core with
-the LO on at 0.25 V a side, averaged from 3 to 8 ns as in the mixer bench.
-The same bench gives 0.4218, 0.4029 and 0.4352 V on the schematic when cut
-to 1.5 ns, and the extracted core read 0.3998 V at ss_cold with that
-shorter window.
+| Bench | One run (CPU-s) | Runs in CI | CI share (CPU-min) |
+|---|---|---|---|
+| mixer, 3.47 ns, extracted core | 202 | 14 (13 in rusqa.toml, 1 in make typ) | 47 |
+| inphase, two runs of 4.17 ns | 449 | 1 | 7.5 |
+| offset, 0.8 ns a sample | 51 | 30 | 25 |
+| startup, 3 us, LO off | 24 | 10 (5, and 5 for the fault) | 4 |
+| refloop | 7.5 | 5 | 0.6 |
+| core, drawn core alone | 122 | 5 | 10 |
+| DRC (make layout) | 35 | 1 | 0.6 |
 
-| Check | Result |
-|---|---|
-| DRC, kit KLayout decks | 0 errors |
-| LVS | 102 devices and 20 ports match |
-| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4189, 0.4007, 0.4314 V, at least 0.4 asked, met |
-| planted fault lo_crossed (upper LO pair crossed) | caught by lvs |
-
-### 8.2 What the drawing changes
-
-The figures below are unjudged and come from `signoff sim
-signoff/rusqa_core.toml corepole --corner tt` and the core bench's post step
-(wiring capacitance read from the extracted netlist), extracted against
-`--schematic`. The schematic carries no wire capacitance now.
-
-| Figure | Schematic | Extracted |
-|---|---|---|
-| ce node pole, I channel | 410.8 GHz | 125.6 GHz |
-| lag of the ce node at 78 and 234 GHz (cepole bench of signoff/rusqa.toml) | 16.0 and 38.4 degrees | 31.9 and 58.9 degrees |
-| cg node pole, Q channel, with the transconductor's alpha | 116.7 GHz | 96.6 GHz |
-| wiring capacitance of each LO net | 0 | 34.2 to 34.4 fF, 13.3 fF of it to its partner |
-| largest difference between lo_p and lo_n to any ce or cg net | 0 | 0.15 fF |
-| largest difference between a lower and an upper LO net | 0 | 0.15 fF |
-
-Each ce net joins sixteen HBTs spread over the row and carries 23.7 fF
-(ce_p) or 26.6 fF (ce_n) of wiring, and each cg net 21.2 or 23.7 fF, against
-the 3 fF that the schematic once estimated, so the poles fall far below the
-schematic's. The whole mixer with this core
-extracted (`signoff sim signoff/rusqa.toml mixer --corner tt`) gave 1.56 dB
-of I and 2.01 dB of Q gain, against 6.61 and 6.48 dB on the schematic,
-because the LO swing at the quad bases fell to 0.17 V a side from 0.41 V.
-Those figures were computed from the run's waveform file, since the run
-itself was voided (section 8.3). The LO step-up network is not retuned yet.
-
-### 8.3 Probes of inner core nets
-
-signoff renames a probe such as v(xcore.xchi.cg_p) to the extracted net
-v(xcore.xchi_cg_p) only when the core's instance begins the path. The
-mixer decks reach the core as xrx.xmix.xcore, so the generated probes in
-benches/probes.inc and benches/probes_ctl.inc keep their schematic names,
-the .save lines find nothing, and the let lines of the stress probes make
-ngspice report errors, which void every mixer run on the extracted core.
+The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
+.ci/run`, 2026-12-20) took 19.5 minutes of wall time on this 8-core machine and
+91.4 CPU-minutes (user and system). On a 2-core machine that is about
+50 minutes, inside CI's 120. The benches were cut from 346
+CPU-minutes by shorter settling, a fitted third of the IF period and
+trapezoidal integration (Rusqa design failures, section 1.15).
