@@ -12,7 +12,7 @@ cases (D1 to D4) was found later by reading the plan and the specification,
 and each was checked against the design as built. A second-stage review (S1
 to S7) read the first cut's netlists, waveforms and a whole sign-off run,
 and the plan for the corners, the drawn core and the model. The crossed
-corners (X1 to X3) were run once outside CI at the crossings that the
+corners (X1 to X4) were run once outside CI at the crossings that the
 specification's ranges allow. No limit was eased for any finding. Section numbers below refer to the Rusqa design
 failures record.
 
@@ -241,9 +241,16 @@ pending list.
        crossing_fast_hot_low.
      - open: make crossings
    * - X3
-     - A fast process with slow passives at 3.135 V and -40 C takes the
-       upper quad's Vcb to -0.429 V.
+     - A fast process at 3.135 V and -40 C takes the upper quad's Vcb to
+       -0.429 V with slow passives and -0.509 V with fast ones.
      - serious
      - Same cause as ff_cold (section 1.22). Not mended; listed as
        crossing_fast_slowpass.
+     - open: make crossings
+   * - X4
+     - At a fast process, slow passives and 125 C the refloop bench stops on
+       a singular-matrix warning in its own fixture.
+     - minor
+     - Not mended; listed as crossing_refloop. The margin is 9.7 dB or more
+       at the other five crossings.
      - open: make crossings

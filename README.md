@@ -267,16 +267,19 @@ conditions.
 | slow, fast passives, cold | ss, res and cap bcs | 3.135 V, -40 C | 2.16 / 3.08 | 0.92 | 1.290 | -0.078 |
 | fast, slow passives, cold | ff, res and cap wcs | 3.465 V, -40 C | 6.42 / 6.68 | 0.26 | 1.461 | -0.429 |
 | fast, slow passives, hot | ff, res and cap wcs | 3.465 V, 125 C | 3.51 / 3.97 | 0.45 | 1.363 | -0.429 |
-| fast, hot, low rails | ff, bcs | 3.135 V, 125 C | 3.17 / 4.21 | 1.04 | 1.268 | not run |
-| slow, cold, top rails | ss, wcs | 3.465 V, -40 C | 2.60 / 3.04 | 0.44 | 1.281 | not run |
+| fast, hot, low rails | ff, bcs | 3.135 V, 125 C | 3.17 / 4.21 | 1.04 | 1.268 | -0.509 |
+| slow, cold, top rails | ss, wcs | 3.465 V, -40 C | 2.60 / 3.04 | 0.44 | 1.281 | -0.024 |
 
-The startup settle error stays under 0.001 % and the reference's loop gain
-margin at or above 9.7 dB at every crossing. The misses are those of the
+The startup settle error stays under 0.001 % at every crossing, and the
+reference's loop gain margin at or above 9.7 dB at five of them. At the
+fast process with slow passives and 125 C the refloop bench stops on a
+singular-matrix warning in its own fixture (the LO-bias stand-in at nodes
+elu and xrlu), so no margin is measured there. The misses are those of the
 locked corners and have the same cause, the LO swing's spread: the gain
 with a slow process at 125 C, the I/Q imbalance at the fast corners and the
 upper-quad Vcb with a fast process at 3.135 V and -40 C. They stand on
-signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low and
-crossing_fast_slowpass. The locked corners are unchanged.
+signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low,
+crossing_fast_slowpass and crossing_refloop. The locked corners are unchanged.
 
 `make bandedges` (the mixer bench at 76 and 80 GHz LO, RF at 152.2 and
 160.2 GHz, at every corner) is built and has not been run on the drawn
