@@ -147,15 +147,16 @@ pending list.
        an unnamed code.
      - serious
      - Code table and default in the README. Every row runs at the default
-       code. make trimcode runs vce_max and vcb_upper at the highest code.
-       Only ff_cold was run, on the schematic: vce_max 1.398 V, vcb_upper
-       about -0.30 V.
+       code. make trimcode runs vce_max and vcb_upper at the highest code
+       on the drawn core: 1.533 V and -0.552 V at ff_cold, met at the other
+       corners, as at the default code.
      - open: make trimcode, section 1.14
    * - D3
      - The resonant LO path was only checked at 78 GHz.
      - serious
      - make bandedges runs the mixer bench at 76 and 80 GHz LO at every
-       corner. It has not been run on the drawn core yet.
+       corner. On the drawn core it misses where 78 GHz misses, and the I
+       gain at tt falls to 2.87 dB at 80 GHz (README, section 8).
      - open: make bandedges
    * - D4
      - Peaking inductors at the upper common-emitter nodes could not be

@@ -281,12 +281,31 @@ upper-quad Vcb with a fast process at 3.135 V and -40 C. They stand on
 signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low,
 crossing_fast_slowpass and crossing_refloop. The locked corners are unchanged.
 
-`make bandedges` (the mixer bench at 76 and 80 GHz LO, RF at 152.2 and
-160.2 GHz, at every corner) is built and has not been run on the drawn
-core. `make trimcode` is built; of its eight cases only ff_cold was run, on
-the schematic of the first stack fix: vce_max 1.398 V at the top rails and
-the upper-quad Vcb about -0.30 V at 3.135 V and -40 C (Rusqa design
-failures, section 1.14). Both stay on signoff/pending.
+`make bandedges` ran the mixer bench at 76 and 80 GHz LO (RF at 152.2 and
+160.2 GHz) at every corner on the drawn core (`signoff sim`, 2026-12-20).
+Gain and the highest Vce at the top rails are given below, at each
+corner's own rails for the gain.
+
+| Corner | Gain I / Q at 76 GHz (dB) | Gain I / Q at 80 GHz (dB) | Highest Vce at 3.465 V, 1.365 V, 76 / 80 GHz (V) |
+|---|---|---|---|
+| tt | 3.32 / 3.78 | 2.87 / 3.33 | 1.373 / 1.284 |
+| ss_cold | 3.29 / 3.34 | 0.98 / 2.09 | 1.299 / 1.297 |
+| ss_hot | -2.00 / -1.92 | -4.85 / -3.78 | 1.302 / 1.335 |
+| ff_cold | 5.94 / 7.26 | 5.47 / 6.14 | 1.507 / 1.510 |
+| ff_hot | 3.11 / 4.52 | 2.97 / 3.82 | 1.412 / 1.382 |
+
+The band edges miss where 78 GHz misses (gain at ss_hot, Vce at ff_cold),
+and the I gain at tt falls to 2.87 dB at 80 GHz, under the 3 dB that the
+specification asks at 78 GHz. These stand on signoff/pending as band_edges.
+
+`make trimcode` ran vce_max and vcb_upper at the highest-current LO trim
+code (both pins on vdd) on the drawn core (2026-12-20). The highest Vce at
+the top rails is 1.322, 1.281, 1.316, 1.533 and 1.403 V at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, and the upper-quad Vcb at 3.135 V and -40 C is
+-0.245, -0.038 and -0.552 V at tt, ss_cold and ff_cold. The code moves the
+default code's figures by a few millivolts at ff_cold (1.529 V, -0.514 V)
+and misses where the default code misses. This stands on signoff/pending
+as trim_code_stress.
 
 ## 9. Run time
 
@@ -306,8 +325,12 @@ makes of it.
 | DRC (make layout) | 35 | 1 | 0.6 |
 
 The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
-.ci/run`, 2026-12-20) took 19.5 minutes of wall time on this 8-core machine and
-91.4 CPU-minutes (user and system). On a 2-core machine that is about
-50 minutes, inside CI's 120. The benches were cut from 346
+.ci/run`) was run twice on 2026-12-20 on this 8-core machine, each time with
+other simulations of the session running beside it: 19.5 minutes of wall
+time and 91.4 CPU-minutes (user and system) the first time, 19.5 minutes
+and 98.7 CPU-minutes on the final design. The figures of section 3 come
+from the first run and agree with the second. On a 2-core machine that is
+about 50 minutes, inside CI's 120, with little margin on the budget of 100
+CPU-minutes. The benches were cut from 346
 CPU-minutes by shorter settling, a fitted third of the IF period and
 trapezoidal integration (Rusqa design failures, section 1.15).
