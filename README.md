@@ -186,8 +186,8 @@ The project needs the sign-off tool `signoff`, installed on this machine
 on both configurations: signoff/rusqa.toml holds every row of the
 specification at every corner, and signoff/rusqa_core.toml holds the drawn
 core's DRC, LVS, extraction, its own row and the layout fault. Each
-includes an exact copy of its locked limits. Only a last line of SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+includes an exact copy of its locked limits. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending, which CI prints.
 
 signoff renames a probe of an extracted cell's inner net only where the
