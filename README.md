@@ -328,9 +328,9 @@ The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
 .ci/run`) was run twice on 2026-12-20 on this 8-core machine, each time with
 other simulations of the session running beside it: 19.5 minutes of wall
 time and 91.4 CPU-minutes (user and system) the first time, 19.5 minutes
-and 98.7 CPU-minutes on the final design. The figures of section 3 come
-from the first run and agree with the second. On a 2-core machine that is
-about 50 minutes, inside CI's 120, with little margin on the budget of 100
-CPU-minutes. The benches were cut from 346
+and 98.7 CPU-minutes on the final design. A third run on the final design,
+with nothing else running, took 15.4 minutes and 82.0 CPU-minutes. The
+figures of section 3 come from the first run and are the same in all three.
+On a 2-core machine that is about 45 minutes, inside CI's 120. The benches were cut from 346
 CPU-minutes by shorter settling, a fitted third of the IF period and
 trapezoidal integration (Rusqa design failures, section 1.15).
