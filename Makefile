@@ -17,7 +17,7 @@ SAMPLES ?= 30
 JOBS    ?= 2
 GROUPS  ?= lower,upper,gm,loads,followers,lobuf,ref,other,all
 
-.PHONY: typ phase corners signoff crossings bandedges trimcode schematic offset-breakdown test probes gds layout lvs pex picture model datasheet
+.PHONY: typ phase corners signoff crossings bandedges trimcode schematic offset-breakdown test probes gds layout lvs pex picture model model-build datasheet
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -120,9 +120,22 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# The model and agree benches use build/model when it is newer than the
+# model's source, and build their own copy otherwise.
+
+model-build:
+	$(PYTHON) -c "from rusqa import model; model.build('build/model')"
+
+model: model-build gds
+	signoff sim $(CONFIG) model --corner tt --out build/model-tt
+	signoff sim $(CONFIG) agree --corner tt --out build/model-tt-agree
+
+# ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------------------
 * rf_loss_db and lo_loss_db are the couplers' split and loss at tt, so that the
 * available power at each transconductor input is -40 dBm and at each LO
-* buffer input 0 dBm. Data is saved after 1.8 ns of settling, and the IF is
+* buffer input 0 dBm, and pin_dbm moves the RF. Data is saved after 1.8 ns of settling, and the IF is
 * fitted over the 1.667 ns that follow (130 LO periods, a third of the IF
 * period). Against the IF period from 3 to 8 ns of the earlier 8 ns bench
 * this read the gain 0.01 dB low, the stress figures within 1 mV and the
@@ -13,11 +13,12 @@
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
-.param rf_loss_db=4.43 lo_loss_db=4.43
-.param rf_emf={8.94m*pwr(10, rf_loss_db/20)}
+.param rf_loss_db=4.43 lo_loss_db=4.43 pin_dbm=-40
+.param rf_emf={8.94m*pwr(10, (rf_loss_db+pin_dbm+40)/20)}
 .param lo_emf={0.894*pwr(10, lo_loss_db/20)}
 
 .csparam lo_hz={flo}
+.csparam pin_dbm={pin_dbm}
 
 .include rx.inc
 
@@ -40,6 +41,7 @@ run
 .include probes_ctl.inc
 
 print lo_hz
+print pin_dbm
 
 * IF, LO at the quad bases, supplies and load drops
 wrdata mixer.txt v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n)

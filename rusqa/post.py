@@ -46,8 +46,10 @@ def if_phasor(time, trace):
     return measure.fitted_phasor(time, trace, measure.IF_HZ, start, stop)
 
 
-def mixer(folder, rf_peak=measure.RF_PEAK_V):
-    lo_hz = need(read_log(Path(folder, "run.log")), "lo_hz")
+def mixer(folder):
+    values = read_log(Path(folder, "run.log"))
+    lo_hz = need(values, "lo_hz")
+    rf_peak = measure.RF_PEAK_V * 10 ** ((need(values, "pin_dbm") + 40) / 20)
     time, traces = measure.read_columns(Path(folder, "mixer.txt"), 12)
     if_i, if_q, lo_lower, lo_upper, idd, ilo, vdd, vlo, *drops = traces
     start, stop = window(time)

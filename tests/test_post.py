@@ -61,7 +61,7 @@ def mixer_traces(swap=False):
 def test_mixer_known_answers(tmp_path, swap):
     time, traces = mixer_traces(swap)
     write_columns(tmp_path / "mixer.txt", time, traces)
-    write_log(tmp_path, "lo_hz = 7.8e+10\n")
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
     figures = post.mixer(tmp_path)
     strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
     assert figures[strong] == pytest.approx(6.0206, abs=0.01)
@@ -74,8 +74,25 @@ def test_mixer_known_answers(tmp_path, swap):
     assert figures["lo_swing_upper_v"] == pytest.approx(0.38, rel=1e-3)
 
 
-def test_mixer_short_run_fails(tmp_path):
+def test_mixer_gain_follows_input_power(tmp_path):
+    time, traces = mixer_traces()
+    write_columns(tmp_path / "mixer.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -20\n")
+    figures = post.mixer(tmp_path)
+    assert figures["cg_i_db"] == pytest.approx(6.0206 - 20, abs=0.01)
+    assert figures["cg_q_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_mixer_missing_input_power_fails(tmp_path):
+    time, traces = mixer_traces()
+    write_columns(tmp_path / "mixer.txt", time, traces)
     write_log(tmp_path, "lo_hz = 7.8e+10\n")
+    with pytest.raises(MeasureError):
+        post.mixer(tmp_path)
+
+
+def test_mixer_short_run_fails(tmp_path):
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
     time, traces = mixer_traces()
     keep = time < 3e-9
     write_columns(tmp_path / "mixer.txt", time[keep], [trace[keep] for trace in traces])
@@ -92,7 +109,7 @@ def test_mixer_missing_lo_frequency_fails(tmp_path):
 
 
 def test_mixer_missing_column_fails(tmp_path):
-    write_log(tmp_path, "lo_hz = 7.8e+10\n")
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
     time, traces = mixer_traces()
     write_columns(tmp_path / "mixer.txt", time, traces[:-1])
     with pytest.raises(MeasureError):

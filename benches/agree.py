@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# agree.py   Model gain against the transistor mixer
+# ------------------------------------------------------------------------------
+
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import model_figures  # noqa: E402
+from reference import BenchError, ngspice, settings  # noqa: E402
+from rusqa import model, post  # noqa: E402
+from rusqa.measure import MeasureError  # noqa: E402
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+INCLUDE = re.compile(r'\s*\.include\s+"?([^"\s]+)"?', re.I)
+
+
+def inline(path):
+    """Lines of a deck with its includes read in, stress probes left out."""
+    lines = []
+    for line in path.read_text().splitlines():
+        found = INCLUDE.match(line)
+        if found and found[1].startswith("probes"):
+            continue
+        if found:
+            lines += inline((path.parent / found[1]).resolve())
+        else:
+            lines.append(line)
+    return lines
+
+
+def transistor_gains(header, netlist, folder):
+    """The mixer bench's gains, from its own deck without the stress probes."""
+    lines = inline(BENCHES / "mixer.sp")
+    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:], ""]
+    run = folder / "mixer"
+    run.mkdir(exist_ok=True)
+    ngspice(run, "run.cir", "\n".join(deck))
+    try:
+        figures = post.mixer(run)
+    except MeasureError as error:
+        raise BenchError(f"mixer run: {error}") from None
+    return figures["cg_i_db"], figures["cg_q_db"]
+
+
+def main():
+    header, netlist, folder = settings()
+    figures, _ = model_figures(header, netlist, folder)
+    cg_i, cg_q = transistor_gains(header, netlist, folder)
+    error = max(abs(figures["cg_i_db"] - cg_i), abs(figures["cg_q_db"] - cg_q))
+    print(f"cg_error_db = {error:.6g}")
+    print(f"model_cg_i_db = {figures['cg_i_db']:.6g}")
+    print(f"model_cg_q_db = {figures['cg_q_db']:.6g}")
+    print(f"mixer_cg_i_db = {cg_i:.6g}")
+    print(f"mixer_cg_q_db = {cg_q:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        sys.exit(1)
