@@ -11,6 +11,9 @@ LO_HZ = 78e9
 SETTLE_S = 1.8e-9            # settling before the IF window
 WINDOW_S = 130 / LO_HZ       # IF fit window, a third of the IF period
 RF_PEAK_V = 4.47e-3          # -40 dBm available in 100 ohm differential, matched
+SOURCE_OHM = 100.0           # differential RF source
+SOURCE_KELVIN = 290.0        # source temperature of the noise figure
+BOLTZMANN = 1.380649e-23
 
 
 class MeasureError(ValueError):
@@ -181,3 +184,51 @@ def static_rejection_db(drive, output, amplitude, points=4096):
     if not quadrature > 0:
         raise MeasureError("the quadrature product has no 2 f component")
     return 20 * math.log10(quadrature / max(inphase, quadrature * 1e-6))
+
+
+# ------------------------------------------------------------------------------
+# Noise figure with the LO held
+# ------------------------------------------------------------------------------
+
+def sideband_gain(theta, gain):
+    """IF gain from each 2 f_LO sideband, from complex gains at held LO phases.
+
+    theta must be a uniform grid over one LO period whose first phase lies
+    within the first step. The result is the mean of gain exp(-j 2 theta),
+    the second LO harmonic of the gain, so a gain c exp(j 2 theta) gives c.
+    """
+    theta = np.asarray(theta, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    count = theta.size
+    if count < 8 or gain.size != count:
+        raise MeasureError(f"held-LO gains need at least 8 phases and one gain a phase, found {count} and {gain.size}")
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(gain))):
+        raise MeasureError("held-LO phases or gains hold NaN or infinite values")
+    step = 2 * math.pi / count
+    if not -1e-9 <= theta[0] < step or np.max(np.abs(theta - theta[0] - step * np.arange(count))) > 1e-6:
+        raise MeasureError(f"the {count} LO phases are not a uniform grid over one period")
+    second = complex(np.mean(gain * np.exp(-2j * theta)))
+    largest = float(np.max(np.abs(gain)))
+    if not largest > 0 or not abs(second) > 1e-6 * largest:
+        raise MeasureError("the gain has no second LO harmonic, so no signal reaches the IF from the 2 f_LO sidebands")
+    return second
+
+
+def nf_dsb_db(theta, gain, density, source_ohm=SOURCE_OHM, kelvin=SOURCE_KELVIN):
+    """DSB noise figure from held-LO gains (IF volts per volt of source EMF) and added IF noise (V^2/Hz).
+
+    White noise of every device folds to the IF as the mean of the output
+    densities over the period. The source's noise reaches the IF from both
+    2 f_LO sidebands.
+    """
+    density = np.asarray(density, dtype=float)
+    second = sideband_gain(theta, gain)
+    if density.size != np.size(theta):
+        raise MeasureError(f"{np.size(theta)} LO phases but {density.size} noise densities")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("a noise density is negative, NaN or infinite")
+    added = float(np.mean(density))
+    if not added > 0:
+        raise MeasureError("the output noise is zero, so the noise run counted no device")
+    source = 2 * 4 * BOLTZMANN * kelvin * source_ohm * abs(second) ** 2
+    return 10 * math.log10(1 + added / source)

@@ -129,6 +129,25 @@ def settle(folder):
     return figures
 
 
+def noise(folder):
+    """DSB noise figure estimate of each channel from the held-LO phases, and the worse channel.
+
+    noise.txt holds the phase and, for I and Q, the gain per volt of source
+    EMF and the added IF noise (V^2/Hz). cg_held is the estimate's own
+    conversion gain against half the source EMF, as the mixer bench reads
+    it, to show how far the held LO at the IF stands from the gain at
+    156 GHz.
+    """
+    theta, (gain_i, gain_q, noise_i, noise_q) = measure.read_columns(Path(folder, "noise.txt"), 4)
+    figures = {}
+    for channel, gain, density in (("i", gain_i, noise_i), ("q", gain_q, noise_q)):
+        figures[f"nf_dsb_{channel}_db"] = measure.nf_dsb_db(theta, gain, density)
+        figures[f"cg_held_{channel}_db"] = 20 * math.log10(2 * abs(measure.sideband_gain(theta, gain)))
+    figures["nf_dsb_db"] = max(figures["nf_dsb_i_db"], figures["nf_dsb_q_db"])
+    print(f"post noise: nf_dsb is an estimate with the LO held at {theta.size} phases, not a periodic noise analysis", file=sys.stderr)
+    return figures
+
+
 # LO nets, and the common-emitter (ports) and cg nets by their extracted names
 LO_NETS = ("lol_p", "lol_n", "lou_p", "lou_n")
 NODE_NETS = {"cei_p": "cei_p", "cei_n": "cei_n", "ceq_p": "ceq_p", "ceq_n": "ceq_n",
@@ -180,7 +199,7 @@ def core(folder):
     return figures
 
 
-KINDS = {"core": core, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+KINDS = {"core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):
