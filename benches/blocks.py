@@ -33,9 +33,11 @@ SETTLE_S = 10 / F_LO  # LO-only runs, before the sampled period
 SAMPLES = 512
 HARMONICS = 101
 SWEEP_V = 0.4         # transconductor sweep each way, past the compression that the model reaches
-SWITCH_V = 0.8        # quad base sweep a side, past the widest LO swing of the corners
+SWEEP_STEP_V = 0.02
+SWITCH_V = 0.75       # quad base sweep a side, past the widest LO swing of the corners
+SWITCH_STEP_V = 0.05
+SWITCH_FINE = (0.15, 0.01)    # span and step through the switching itself
 FULL_V = 0.3          # a side, where a switching curve counts as fully switched
-SWEEP_STEP_V = 0.01
 
 CHANNELS = ("i", "q")
 OPEN_PORTS = ("lol_p lol_n lou_p lou_n bl_p bl_n bu_p bu_n vbl vbu gmi_p gmi_n gmq_p gmq_n "
@@ -209,23 +211,42 @@ def lo_only(header, netlist, folder):
         raise BenchError(str(error)) from None
 
 
-def sweep_halves(folder, name, source, span, step, traces):
-    """Control lines of a DC sweep run outward from zero, and a reader of its data.
+def segments(name, source, pieces, traces):
+    """Control lines of a DC sweep in pieces, and a reader that joins them.
 
-    Each half starts from the operating point at zero, because one at the
-    far end of a sweep need not converge.
+    Each piece starts at its own operating point, so every piece starts at
+    or next to zero, because an operating point at the far end of a sweep
+    need not converge.
     """
-    control = [f"dc {source} 0 {-span:g} {-step:g}", f"wrdata {name}_low.txt {' '.join(traces)}",
-               f"dc {source} 0 {span:g} {step:g}", f"wrdata {name}_high.txt {' '.join(traces)}"]
+    control = []
+    for k, (start, stop, step) in enumerate(pieces):
+        control += [f"dc {source} {start:g} {stop:g} {step if stop > start else -step:g}",
+                    f"wrdata {name}_{k}.txt {' '.join(traces)}"]
 
-    def read():
-        points = round(span / step) + 1
-        low = table(folder / f"{name}_low.txt", len(traces))
-        high = table(folder / f"{name}_high.txt", len(traces))
-        if low.shape[0] != points or high.shape[0] != points:
-            raise BenchError(f"the {source} sweep stopped early ({low.shape[0]} and {high.shape[0]} of {points} points)")
-        return np.vstack([low[:0:-1], high])
+    def read(folder):
+        parts = []
+        for k, (start, stop, step) in enumerate(pieces):
+            data = table(folder / f"{name}_{k}.txt", len(traces))
+            points = round(abs(stop - start) / step) + 1
+            if data.shape[0] != points:
+                raise BenchError(f"the {source} sweep from {start:g} to {stop:g} stopped after {data.shape[0]} of {points} points")
+            parts.append(data)
+        data = np.vstack(parts)
+        data = data[np.argsort(data[:, 0], kind="stable")]
+        keep = np.concatenate([[True], np.diff(data[:, 0]) > 1e-9])
+        return data[keep]
     return control, read
+
+
+def outward(span, step, fine=None):
+    """Pieces from zero to -span and to +span, finer near zero when fine is (span, step)."""
+    pieces = []
+    for sign in (-1, 1):
+        if fine:
+            pieces += [(0.0, sign * fine[0], fine[1]), (sign * fine[0], sign * span, step)]
+        else:
+            pieces.append((0.0, sign * span, step))
+    return pieces
 
 
 def sweeps(header, netlist, folder, points, upper_swing):
@@ -233,8 +254,9 @@ def sweeps(header, netlist, folder, points, upper_swing):
 
     g: lower quad held, common-emitter nodes pinned, so the pins take the
     transconductor's current through the held quad. l: both quads held
-    with the upper bases at the LO's peak and the loads free, the load
-    swing against the stack's headroom. sl: the lower quad's bases swept
+    with the upper bases at the LO's peak, read at the IF port, so that the
+    output swing meets both the stack's headroom and the followers' own
+    limit. sl: the lower quad's bases swept
     with a fixed input, the same pins as g. su: the lower quad held and the
     upper quad's bases swept, read at the free load nodes.
     """
@@ -242,20 +264,20 @@ def sweeps(header, netlist, folder, points, upper_swing):
     compression, switching = [], []
     for channel in CHANNELS:
         compression += [f"{pin_current(f'ce{channel}_p', 'g')}-{pin_current(f'ce{channel}_n', 'g')}",
-                        differential(f"ld{channel}", "l")]
+                        differential(f"if{channel}", "l")]
         switching += [f"{pin_current(f'ce{channel}_p', 'sl')}-{pin_current(f'ce{channel}_n', 'sl')}",
                       differential(f"ld{channel}", "su")]
 
     # one deck a sweep, so that no copy is solved at points that it does not use
-    control, read_compression = sweep_halves(folder, "blocks_gm", "vsweep", SWEEP_V, SWEEP_STEP_V, compression)
+    control, read_compression = segments("blocks_gm", "vsweep", outward(SWEEP_V, SWEEP_STEP_V), compression)
     copies = [["vsweep sweep 0 0"], copy("g", "held", "held", "sweep", pins),
               copy("l", "held", "held", "sweep", upper_hold=upper_swing)]
     ngspice(folder, "blocks_gm.cir", deck(header, netlist, "block runs, transconductor sweep", copies, control))
-    control, read_switching = sweep_halves(folder, "blocks_switch", "vswitch", SWITCH_V, SWEEP_STEP_V, switching)
+    control, read_switching = segments("blocks_switch", "vswitch", outward(SWITCH_V, SWITCH_STEP_V, SWITCH_FINE), switching)
     copies = [["vswitch switch 0 0"], copy("sl", "held", "held", "step", pins, lower_hold="v(switch)"),
               copy("su", "held", "held", "step", upper_hold="v(switch)")]
     ngspice(folder, "blocks_switch.cir", deck(header, netlist, "block runs, quad sweeps", copies, control))
-    return read_compression(), read_switching()
+    return read_compression(folder), read_switching(folder)
 
 
 def small_signal(header, netlist, folder):
@@ -266,28 +288,27 @@ def small_signal(header, netlist, folder):
     with both quads held and the load nodes pinned, so that the pins take
     what passes the node and the upper quad, at f_rf - f_lo, where most of
     the converted current flows. y: a test current into the load nodes,
-    for the IF transimpedance. Each test current has its own copy, because
-    a source of one analysis drives the others too.
+    for the IF transimpedance. Each copy has its own deck, because a source
+    of one analysis drives the others too.
     """
-    copies = [copy("ga", "held", "held", "source", ac_pins=("cei_p", "cei_n", "ceq_p", "ceq_n")),
-              copy("z", "held", "held", "step", ac_pins=("ldi_p", "ldi_n", "ldq_p", "ldq_n")),
-              copy("y", "held", "held", "step")]
+    runs = {"rf": ([copy("ga", "held", "held", "source", ac_pins=("cei_p", "cei_n", "ceq_p", "ceq_n"))], F_RF),
+            "lag": ([copy("z", "held", "held", "step", ac_pins=("ldi_p", "ldi_n", "ldq_p", "ldq_n"))], F_RF - F_LO),
+            "if": ([copy("y", "held", "held", "step")], F_IF)}
+    traces = {"rf": [], "lag": [], "if": []}
     for channel in CHANNELS:
-        copies.append([f"iinj{channel}_y ld{channel}_n_y ld{channel}_p_y dc 0 ac 1",
-                       f"iinj{channel}_z ce{channel}_n_z ce{channel}_p_z dc 0 ac 1"])
-    ac_rf, ac_lag, ac_if = [], [], []
-    for channel in CHANNELS:
-        ac_rf += [f"{pin_current(f'ce{channel}_p', 'ga')}-{pin_current(f'ce{channel}_n', 'ga')}",
-                  differential(f"gm{channel}", "ga")]
-        ac_lag += [f"{pin_current(f'ld{channel}_p', 'z')}-{pin_current(f'ld{channel}_n', 'z')}"]
-        ac_if += [differential(f"if{channel}", "y"), differential(f"ld{channel}", "y")]
-    control = []
-    for name, freq, traces in (("rf", F_RF, ac_rf), ("lag", F_RF - F_LO, ac_lag), ("if", F_IF, ac_if)):
-        control += [f"ac lin 1 {freq:.6g} {freq:.6g}",
-                    f"wrdata blocks_{name}.txt {' '.join(f'real({t}) imag({t})' for t in traces)}"]
-    ngspice(folder, "blocks_ac.cir", deck(header, netlist, "block runs, AC", copies, control))
-    return {name: table(folder / f"blocks_{name}.txt", 2 * count)[0]
-            for name, count in (("rf", len(ac_rf)), ("lag", len(ac_lag)), ("if", len(ac_if)))}
+        runs["lag"][0].append([f"iinj{channel}_z ce{channel}_n_z ce{channel}_p_z dc 0 ac 1"])
+        runs["if"][0].append([f"iinj{channel}_y ld{channel}_n_y ld{channel}_p_y dc 0 ac 1"])
+        traces["rf"] += [f"{pin_current(f'ce{channel}_p', 'ga')}-{pin_current(f'ce{channel}_n', 'ga')}",
+                         differential(f"gm{channel}", "ga")]
+        traces["lag"].append(f"{pin_current(f'ld{channel}_p', 'z')}-{pin_current(f'ld{channel}_n', 'z')}")
+        traces["if"] += [differential(f"if{channel}", "y"), differential(f"ld{channel}", "y")]
+    found = {}
+    for name, (copies, freq) in runs.items():
+        control = [f"ac lin 1 {freq:.6g} {freq:.6g}",
+                   f"wrdata blocks_{name}.txt {' '.join(f'real({t}) imag({t})' for t in traces[name])}"]
+        ngspice(folder, f"blocks_{name}.cir", deck(header, netlist, f"block runs, AC {name}", copies, control))
+        found[name] = table(folder / f"blocks_{name}.txt", 2 * len(traces[name]))[0]
+    return found
 
 
 def complex_at(row, k):
@@ -310,7 +331,9 @@ def assemble(lo, compression, switching, ac):
     that the transient puts on its bases, sample by sample. A test current
     enters one node of a pair and leaves the other, a differential current
     of twice its value, hence the halved transimpedances. The pole is the
-    one whose lag matches the upper quad's at f_rf - f_lo.
+    one whose lag matches the upper quad's at f_rf - f_lo. The output curve
+    is read at the IF port, so the model meets it through the IF
+    transimpedance.
     """
     values = {"f_lo_hz": F_LO, "f_rf_hz": F_RF, "f_if_hz": F_IF, "emf_ref_v": EMF_REF_V,
               "p_ref_dbm": P_REF_DBM, "gain_ref_v": GAIN_REF_V, "samples": SAMPLES,
@@ -331,7 +354,7 @@ def assemble(lo, compression, switching, ac):
                 "port_gain": abs(complex_at(ac["rf"], 2 * k + 1)),
                 "fce_hz": blocks.pole_hz(complex_at(ac["lag"], k), F_RF - F_LO),
                 "zl": complex_at(ac["if"], 2 * k) / 2,
-                "zld": complex_at(ac["if"], 2 * k + 1) / 2,
+                "zld": complex_at(ac["if"], 2 * k) / 2,
                 "s_lower": blocks.along(lower, lo["lower"]),
                 "s_upper": blocks.along(upper, lo["upper"]),
                 "gm_curve": (compression[:, 0], current),
