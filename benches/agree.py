@@ -11,16 +11,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import model_figures  # noqa: E402
 from reference import BenchError, ngspice, settings  # noqa: E402
-from rusqa import model, post  # noqa: E402
+from rusqa import measure, model, post  # noqa: E402
 from rusqa.measure import MeasureError  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 INCLUDE = re.compile(r'\s*\.include\s+"?([^"\s]+)"?', re.I)
 
-# The mixer bench settles 1.8 ns before its window. Here 1.2 ns is enough:
-# at tt the gains read 3.297 and 3.569 dB against 3.277 and 3.577 dB.
+# The mixer bench settles 1.8 ns and fits the IF over 130 LO periods. Here
+# 1.2 ns and 65 periods are enough: at tt the gains read 3.302 and 3.589 dB
+# against the mixer bench's 3.277 and 3.577 dB.
 MIXER_TRAN = ".tran 0.2p 3.47n 1.8n 0.2p"
-SHORT_TRAN = ".tran 0.2p 2.87n 1.2n 0.2p"
+SHORT_TRAN = ".tran 0.2p 2.034n 1.2n 0.2p"
+PERIODS = 65
 
 
 def inline(path):
@@ -38,7 +40,7 @@ def inline(path):
 
 
 def transistor_gains(header, netlist, folder):
-    """The mixer bench's gains, from its own deck without the stress probes."""
+    """Transistor gains from the mixer bench's deck, shortened and without the stress probes."""
     lines = inline(BENCHES / "mixer.sp")
     if lines.count(MIXER_TRAN) != 1:
         raise BenchError(f"the mixer deck holds no line {MIXER_TRAN}")
@@ -48,10 +50,16 @@ def transistor_gains(header, netlist, folder):
     run.mkdir(exist_ok=True)
     ngspice(run, "run.cir", "\n".join(deck))
     try:
-        figures = post.mixer(run)
+        values = post.read_log(run / "run.log")
+        lo_hz = post.need(values, "lo_hz")
+        rf_peak = measure.RF_PEAK_V * 10 ** ((post.need(values, "pin_dbm") + 40) / 20)
+        time, traces = measure.read_columns(run / "mixer.txt", 12)
+        stop = float(time[-1])
+        start = stop - PERIODS / lo_hz
+        return [measure.gain_db(measure.fitted_phasor(time, trace, measure.IF_HZ, start, stop), rf_peak)
+                for trace in traces[:2]]
     except MeasureError as error:
         raise BenchError(f"mixer run: {error}") from None
-    return figures["cg_i_db"], figures["cg_q_db"]
 
 
 def main():

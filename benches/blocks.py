@@ -35,8 +35,7 @@ HARMONICS = 101
 SWEEP_V = 0.4         # transconductor sweep each way, past the compression that the model reaches
 SWEEP_STEP_V = 0.02
 SWITCH_V = 0.75       # quad base sweep a side, past the widest LO swing of the corners
-SWITCH_STEP_V = 0.05
-SWITCH_FINE = (0.15, 0.01)    # span and step through the switching itself
+SWITCH_STEP_V = 0.01
 FULL_V = 0.3          # a side, where a switching curve counts as fully switched
 
 CHANNELS = ("i", "q")
@@ -238,15 +237,9 @@ def segments(name, source, pieces, traces):
     return control, read
 
 
-def outward(span, step, fine=None):
-    """Pieces from zero to -span and to +span, finer near zero when fine is (span, step)."""
-    pieces = []
-    for sign in (-1, 1):
-        if fine:
-            pieces += [(0.0, sign * fine[0], fine[1]), (sign * fine[0], sign * span, step)]
-        else:
-            pieces.append((0.0, sign * span, step))
-    return pieces
+def outward(span, step):
+    """Pieces from zero to -span and to +span."""
+    return [(0.0, -span, step), (0.0, span, step)]
 
 
 def sweeps(header, netlist, folder, points, upper_swing):
@@ -273,7 +266,7 @@ def sweeps(header, netlist, folder, points, upper_swing):
     copies = [["vsweep sweep 0 0"], copy("g", "held", "held", "sweep", pins),
               copy("l", "held", "held", "sweep", upper_hold=upper_swing)]
     ngspice(folder, "blocks_gm.cir", deck(header, netlist, "block runs, transconductor sweep", copies, control))
-    control, read_switching = segments("blocks_switch", "vswitch", outward(SWITCH_V, SWITCH_STEP_V, SWITCH_FINE), switching)
+    control, read_switching = segments("blocks_switch", "vswitch", outward(SWITCH_V, SWITCH_STEP_V), switching)
     copies = [["vswitch switch 0 0"], copy("sl", "held", "held", "step", pins, lower_hold="v(switch)"),
               copy("su", "held", "held", "step", upper_hold="v(switch)")]
     ngspice(folder, "blocks_switch.cir", deck(header, netlist, "block runs, quad sweeps", copies, control))
@@ -330,8 +323,9 @@ def assemble(lo, compression, switching, ac):
     Each quad's switching function is its swept switching curve at the LO
     that the transient puts on its bases, sample by sample. A test current
     enters one node of a pair and leaves the other, a differential current
-    of twice its value, hence the halved transimpedances. The pole is the
-    one whose lag matches the upper quad's at f_rf - f_lo. The output curve
+    of twice its value, hence the halved transimpedances. The pole and the
+    delay together give the upper quad's transfer at f_rf - f_lo, the pole
+    its magnitude and the delay the rest of its lag. The output curve
     is read at the IF port, so the model meets it through the IF
     transimpedance.
     """
@@ -349,10 +343,12 @@ def assemble(lo, compression, switching, ac):
             ideal, actual = blocks.load_curve(compression[:, 0], current, swing)
             lower = blocks.switching_curve(switching[:, 0], column(switching, 2 * k), FULL_V)
             upper = blocks.switching_curve(switching[:, 0], column(switching, 2 * k + 1), FULL_V)
+            upper_quad = blocks.pole_and_delay(complex_at(ac["lag"], k) / 2, F_RF - F_LO)
             values[channel] = {
                 "gm": complex_at(ac["rf"], 2 * k),
                 "port_gain": abs(complex_at(ac["rf"], 2 * k + 1)),
-                "fce_hz": blocks.pole_hz(complex_at(ac["lag"], k), F_RF - F_LO),
+                "fce_hz": upper_quad[0],
+                "delay_s": upper_quad[1],
                 "zl": complex_at(ac["if"], 2 * k) / 2,
                 "zld": complex_at(ac["if"], 2 * k) / 2,
                 "s_lower": blocks.along(lower, lo["lower"]),
@@ -360,7 +356,8 @@ def assemble(lo, compression, switching, ac):
                 "gm_curve": (compression[:, 0], current),
                 "load_curve": (ideal, actual),
             }
-            side[f"fce_{channel}_ghz"] = values[channel]["fce_hz"] / 1e9
+            side[f"fce_{channel}_ghz"] = upper_quad[0] / 1e9
+            side[f"delay_{channel}_ps"] = upper_quad[1] * 1e12
     except MeasureError as error:
         raise BenchError(str(error)) from None
     return values, side

@@ -54,6 +54,7 @@ module rusqa_model;
     complex_t zld       [CHANNELS];
     real      port_gain [CHANNELS];
     real      fce       [CHANNELS];
+    real      delay     [CHANNELS];
     real      s_lower   [CHANNELS][$];
     real      s_upper   [CHANNELS][$];
     real      curve_x   [CHANNELS][2][$];
@@ -175,7 +176,7 @@ module rusqa_model;
     endfunction
 
     function bit is_channel_key(string key);
-      return key inside {"gm", "port_gain", "fce_hz", "zl", "zld", "s_lower", "s_upper",
+      return key inside {"gm", "port_gain", "fce_hz", "delay_s", "zl", "zld", "s_lower", "s_upper",
                          "gm_curve", "load_curve"};
     endfunction
 
@@ -299,6 +300,7 @@ module rusqa_model;
         "zld":        zld[channel]       = take_complex(label);
         "port_gain":  port_gain[channel] = take_number(label, 0, 1);
         "fce_hz":     fce[channel]       = take_number(label, 0, 1);
+        "delay_s":    delay[channel]     = take_number(label, 0, 1);
         "s_lower":    take_list(label, samples, s_lower[channel]);
         "s_upper":    take_list(label, samples, s_upper[channel]);
         "gm_curve":   take_curve(label, channel, GM_CURVE);
@@ -363,7 +365,7 @@ module rusqa_model;
     task check_complete();
       string global_keys [] = '{"f_lo_hz", "f_rf_hz", "f_if_hz", "emf_ref_v", "p_ref_dbm",
                                 "gain_ref_v", "samples", "harmonics"};
-      string channel_keys [] = '{"gm", "port_gain", "fce_hz", "zl", "zld", "s_lower", "s_upper",
+      string channel_keys [] = '{"gm", "port_gain", "fce_hz", "delay_s", "zl", "zld", "s_lower", "s_upper",
                                  "gm_curve", "load_curve"};
 
       foreach (global_keys[k])
@@ -387,6 +389,8 @@ module rusqa_model;
           fail($sformatf("port_gain of channel %s must be positive", channel_names[channel]));
         if (fce[channel] <= 0.0)
           fail($sformatf("fce_hz of channel %s must be positive", channel_names[channel]));
+        if (delay[channel] < 0.0)
+          fail($sformatf("delay_s of channel %s must not be negative", channel_names[channel]));
       end
     endtask
 
@@ -402,9 +406,9 @@ module rusqa_model;
       return scale(1.0 / s.size(), sum);
     endfunction
 
-    // H_ce(f) = 1 / (1 + j f / f_ce), f signed
-    function complex_t ce_pole(real f, real f_ce);
-      return inverse(complex(1.0, f / f_ce));
+    // H_ce(f) = exp(-j 2 pi f tau) / (1 + j f / f_ce), f signed
+    function complex_t ce_pole(real f, real f_ce, real tau);
+      return mul(inverse(complex(1.0, f / f_ce)), expj(-2.0 * PI * f * tau));
     endfunction
 
     // Sigma(phi) = sum_n c_lower(n) H_ce(f_rf + n f_lo) c_upper(m) exp(-j m phi), m = -2 - n
@@ -415,7 +419,7 @@ module rusqa_model;
 
       for (int n = -harmonics; n <= harmonics; n++) begin
         m = -2 - n;
-        sum = add(sum, mul(mul(c_lower[channel][n + offset], ce_pole(f_rf + n * f_lo, fce[channel])),
+        sum = add(sum, mul(mul(c_lower[channel][n + offset], ce_pole(f_rf + n * f_lo, fce[channel], delay[channel])),
                            mul(c_upper[channel][m + offset], expj(-m * phi))));
       end
       return sum;

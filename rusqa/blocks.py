@@ -108,3 +108,19 @@ def along(curve, lo):
         raise MeasureError(f"the LO reaches {max(-lo.min(), lo.max()):.3f} V a side, beyond the swept "
                            f"{min(-bases[0], bases[-1]):.3f} V")
     return np.interp(lo, bases, values)
+
+
+def pole_and_delay(transfer, freq):
+    """One pole and a pure delay that give a transfer's magnitude and phase at freq.
+
+    The pole takes the magnitude, 1 / sqrt(1 + (f / f_pole)^2), and the
+    delay the rest of the lag.
+    """
+    magnitude = abs(transfer)
+    if not 0 < magnitude < 1:
+        raise MeasureError(f"a transfer of magnitude {magnitude:.3f} is not that of a pole")
+    pole = freq / math.sqrt(1 / magnitude ** 2 - 1)
+    rest = -np.angle(transfer) - math.atan(freq / pole)
+    if rest < 0:
+        raise MeasureError(f"the transfer leads its pole by {math.degrees(-rest):.1f} degrees")
+    return pole, rest / (2 * math.pi * freq)

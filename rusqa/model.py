@@ -11,7 +11,7 @@ SOURCE = Path(__file__).resolve().parent.parent / "model" / "rusqa_model.sv"
 BINARY = "rusqa_model"
 
 GLOBAL_KEYS = ("f_lo_hz", "f_rf_hz", "f_if_hz", "emf_ref_v", "p_ref_dbm", "gain_ref_v", "samples", "harmonics")
-CHANNEL_KEYS = ("gm", "port_gain", "fce_hz", "zl", "zld", "s_lower", "s_upper", "gm_curve", "load_curve")
+CHANNEL_KEYS = ("gm", "port_gain", "fce_hz", "delay_s", "zl", "zld", "s_lower", "s_upper", "gm_curve", "load_curve")
 COMPLEX_KEYS = ("gm", "zl", "zld")
 CURVE_KEYS = ("gm_curve", "load_curve")
 CHANNELS = ("i", "q")

@@ -118,3 +118,22 @@ def test_load_curve_of_a_folding_current_fails():
 def test_slope_needs_a_sweep_through_zero():
     with pytest.raises(MeasureError):
         blocks.slope_at_zero(np.linspace(0.1, 0.4, 4), np.linspace(0.1, 0.4, 4))
+
+
+@pytest.mark.parametrize("pole, delay", [(133e9, 0.49e-12), (80e9, 0.0), (40e9, 1.5e-12)])
+def test_pole_and_delay_of_a_transfer(pole, delay):
+    freq = 78.2e9
+    transfer = np.exp(-2j * math.pi * freq * delay) / (1 + 1j * freq / pole)
+    found = blocks.pole_and_delay(transfer, freq)
+    assert found[0] == pytest.approx(pole, rel=1e-9)
+    assert found[1] == pytest.approx(delay, abs=1e-18)
+
+
+def test_pole_and_delay_of_a_gain_fails():
+    with pytest.raises(MeasureError):
+        blocks.pole_and_delay(1.2 * np.exp(-0.3j), 78.2e9)
+
+
+def test_pole_and_delay_of_a_lead_fails():
+    with pytest.raises(MeasureError):
+        blocks.pole_and_delay(0.8 * np.exp(0.1j), 78.2e9)

@@ -42,6 +42,7 @@ def channel(**changes):
         "gm":         1,
         "port_gain":  1,
         "fce_hz":     1e30,
+        "delay_s":    0.0,
         "zl":         1,
         "zld":        1,
         "s_lower":    square(),
@@ -150,6 +151,27 @@ def test_pole_delays_the_null(binary, tmp_path):
         assert row[1] - offset == pytest.approx(reference_sigma_db(row[0], fce), abs=0.05)
     null = table[np.argmin(table[:, 1]), 0]
     assert 10 <= null <= 50
+
+
+def test_delay_moves_the_phase_curve(binary, tmp_path):
+    shift = 15
+    delay = shift / (360 * 78e9)
+    base = tmp_path / "base"
+    late = tmp_path / "late"
+    base.mkdir()
+    late.mkdir()
+    run(binary, base, params(channel(fce_hz=100e9), channel()), phase_table="phase.txt")
+    run(binary, late, params(channel(fce_hz=100e9, delay_s=delay), channel()), phase_table="phase.txt")
+    before = model.read_table(base / "phase.txt")
+    after = model.read_table(late / "phase.txt")
+    for row in before:
+        moved = after[np.isclose(after[:, 0], (row[0] + shift) % 360)][0]
+        assert moved[1] == pytest.approx(row[1], abs=0.01)
+
+
+def test_negative_delay_fails(binary, tmp_path):
+    with pytest.raises(model.ModelError, match="delay_s"):
+        run(binary, tmp_path, params(channel(delay_s=-1e-12), channel()))
 
 
 # ------------------------------------------------------------------------------
