@@ -17,10 +17,9 @@ from rusqa.measure import MeasureError  # noqa: E402
 BENCHES = pathlib.Path(__file__).resolve().parent
 INCLUDE = re.compile(r'\s*\.include\s+"?([^"\s]+)"?', re.I)
 
-# The mixer bench settles 1.8 ns and fits the IF over 130 LO periods. Here
-# 1.2 ns and 65 periods are enough: at tt the gains read 3.302 and 3.589 dB
-# against the mixer bench's 3.277 and 3.577 dB.
-MIXER_TRAN = ".tran 0.2p 3.47n 1.8n 0.2p"
+# The mixer bench fits the IF over 130 LO periods. Here 65 are enough: at tt
+# the gains read 3.302 and 3.589 dB against 3.297 and 3.570 dB over 130.
+MIXER_TRAN = ".tran 0.2p 2.87n 1.2n 0.2p"
 SHORT_TRAN = ".tran 0.2p 2.034n 1.2n 0.2p"
 PERIODS = 65
 

@@ -32,9 +32,9 @@ STEP_V = 0.02         # differential DC input of the switching sweeps
 SETTLE_S = 10 / F_LO  # LO-only runs, before the sampled period
 SAMPLES = 512
 HARMONICS = 101
-SWEEP_V = 0.4         # transconductor sweep each way, past the compression that the model reaches
+SWEEP_V = 0.7         # transconductor sweep each way, past the compression table's end (P1dB + 5 dB)
 SWEEP_STEP_V = 0.02
-SWITCH_V = 0.75       # quad base sweep a side, past the widest LO swing of the corners
+SWITCH_MARGIN = 1.1   # quad base sweep a side, over the LO's peak at its bases
 SWITCH_STEP_V = 0.01
 FULL_V = 0.3          # a side, where a switching curve counts as fully switched
 
@@ -242,7 +242,13 @@ def outward(span, step):
     return [(0.0, -span, step), (0.0, span, step)]
 
 
-def sweeps(header, netlist, folder, points, upper_swing):
+def switch_span(lo):
+    """Quad base sweep a side: past the LO's peak and past full switching, in 50 mV steps."""
+    peak = max(float(np.max(np.abs(wave))) for wave in lo.values())
+    return max(FULL_V + 0.05, math.ceil(SWITCH_MARGIN * peak / 0.05) * 0.05)
+
+
+def sweeps(header, netlist, folder, points, upper_swing, span):
     """DC sweeps for the switching curves and compression.
 
     g: lower quad held, common-emitter nodes pinned, so the pins take the
@@ -266,7 +272,7 @@ def sweeps(header, netlist, folder, points, upper_swing):
     copies = [["vsweep sweep 0 0"], copy("g", "held", "held", "sweep", pins),
               copy("l", "held", "held", "sweep", upper_hold=upper_swing)]
     ngspice(folder, "blocks_gm.cir", deck(header, netlist, "block runs, transconductor sweep", copies, control))
-    control, read_switching = segments("blocks_switch", "vswitch", outward(SWITCH_V, SWITCH_STEP_V), switching)
+    control, read_switching = segments("blocks_switch", "vswitch", outward(span, SWITCH_STEP_V), switching)
     copies = [["vswitch switch 0 0"], copy("sl", "held", "held", "step", pins, lower_hold="v(switch)"),
               copy("su", "held", "held", "step", upper_hold="v(switch)")]
     ngspice(folder, "blocks_switch.cir", deck(header, netlist, "block runs, quad sweeps", copies, control))
@@ -313,7 +319,7 @@ def parameters(header, netlist, folder):
     """Model parameters of both channels, and the side figures of the runs."""
     points = operating_points(header, netlist, folder)
     lo = lo_only(header, netlist, folder)
-    compression, switching = sweeps(header, netlist, folder, points, blocks.fundamental(lo["upper"]))
+    compression, switching = sweeps(header, netlist, folder, points, blocks.fundamental(lo["upper"]), switch_span(lo))
     return assemble(lo, compression, switching, small_signal(header, netlist, folder))
 
 

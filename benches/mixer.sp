@@ -5,11 +5,14 @@
 * ------------------------------------------------------------------------------
 * rf_loss_db and lo_loss_db are the couplers' split and loss at tt, so that the
 * available power at each transconductor input is -40 dBm and at each LO
-* buffer input 0 dBm, and pin_dbm moves the RF. Data is saved after 1.8 ns of settling, and the IF is
-* fitted over the 1.667 ns that follow (130 LO periods, a third of the IF
-* period). Against the IF period from 3 to 8 ns of the earlier 8 ns bench
-* this read the gain 0.01 dB low, the stress figures within 1 mV and the
-* upper-quad Vcb 5.7 mV low at tt, because vbu is still settling.
+* buffer input 0 dBm, and pin_dbm moves the RF. Data is saved after 1.2 ns
+* of settling, and the IF is fitted over the 1.667 ns that follow (130 LO
+* periods, a third of the IF period). Against 1.8 ns of settling at tt this
+* read the gains 0.02 dB higher and 0.01 dB lower, the upper-quad Vcb 3.1 mV
+* lower, the lower-quad Vcb 3.7 mV lower and the load drop 3.5 mV higher,
+* and 1.8 ns read the gain 0.01 dB low, the stress figures within 1 mV and
+* the upper-quad Vcb 5.7 mV low against the IF period from 3 to 8 ns of an
+* 8 ns bench, because vbu is still settling.
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
@@ -24,7 +27,7 @@
 
 .include probes.inc
 
-.tran 0.2p 3.47n 1.8n 0.2p
+.tran 0.2p 2.87n 1.2n 0.2p
 * Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
 * 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
 * 0.1 ps within 0.02 dB at tt.

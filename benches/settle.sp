@@ -4,7 +4,7 @@
 * Conditions
 * ------------------------------------------------------------------------------
 * As the mixer bench, run to 19 ns. The post script fits the gain in the
-* benches' window (1.8 to 3.47 ns) and in the last 1.67 ns, to show whether
+* benches' window (1.2 to 2.87 ns) and in the last 1.67 ns, to show whether
 * self-heating (time constant near 5 ns) still moves the gain.
 
 .param vdd=3.3 vlo=1.3
@@ -15,7 +15,7 @@
 
 .include rx.inc
 
-.tran 0.2p 19n 1.8n 0.2p
+.tran 0.2p 19n 1.2n 0.2p
 * Trapezoidal integration at a 0.2 ps cap. Gear at that step damps the
 * 156 GHz RF and read the gain 0.2 dB low, while trap agreed with gear at
 * 0.1 ps within 0.02 dB at tt.

@@ -102,9 +102,13 @@ pending list.
      - A shorted degeneration resistor moves P1dB too little for the planned
        model fault.
      - minor
-     - The model is not built yet. Its fault must move the model's P1dB
-       below -25 dBm, confirmed when planted.
-     - open: model and model fault
+     - Five slips were run through the model before one was planted
+       (section 1.26). Those that left the stack working moved the model's
+       P1dB by less than 1 dB or raised it. The planted one, the I
+       followers' bias on a misspelt net, stops the model at every corner,
+       so p1db fails without a figure. No slip moved the figure itself below
+       -25 dBm; this stays on the pending list.
+     - fault follower_bias_open; pending row model_fault_figure
    * - R10
      - Each femtofarad of difference between the LO nets moves the
        alignment by 2 to 4 degrees.
@@ -198,10 +202,15 @@ pending list.
    * - S4
      - A model from a DC sweep and a static curve cannot agree within 1 dB.
      - serious
-     - The model is not built yet; its transconductance, switching and
-       delay are to come from .ac and short transient block runs on the
-       extracted core.
-     - open: model, agree bench
+     - The model's transconductance comes from an .ac run at 156.2 GHz
+       through the coupler and match into a held lower quad on the
+       extracted core, the upper quad's lag from an .ac run of its own
+       transfer, each quad's switching from its swept curve at the LO
+       waveform of a short LO-only transient, and compression from DC
+       sweeps (README, section 3.1). It agrees within 0.5 dB at the LO swing
+       of ss_hot but reads 2 to 3 dB high where the swing is wide (section
+       1.25). Three ways of giving the upper quad's lag are recorded.
+     - agree bench at every corner; pending row model_agreement
    * - S5
      - The locked core row reads a DC drop that a C-only extraction cannot
        change.
@@ -218,7 +227,9 @@ pending list.
      - serious
      - The deck folds its per-device probes into four stress figures in
        its control block, and make typ prints signoff's own row lines (one
-       run at the tt conditions). CI runs make typ (section 1.16).
+       run at the tt conditions). CI ran make typ until the model benches
+       needed its processor time (section 1.16); its row is judged in the
+       whole sign-off run.
      - .ci/run
    * - S7
      - The startup bench compared two runs at one instant and ran the

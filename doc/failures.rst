@@ -703,3 +703,90 @@ larger capacitance (section 1.20) lowers its pole to 160 GHz, which shifts
 the 78 GHz and 234 GHz products so that the null fills in less. The row is
 met on the drawn core, so the out-of-reach route of section 1.7 is not
 taken.
+
+1.24 Switching functions from a DC-stepped LO-only transient
+-------------------------------------------------------------
+
+The first block runs for the model took each quad's switching function from
+a short LO-only transient with 20 mV of DC across the transconductor bases
+and the quad's output nodes pinned, dividing the pinned current by the held
+quad's current at the same input. The lower quad's "switching function"
+came out at 2.4 times its held value, spiking at each LO crossing and
+decaying within half a period, and the model read 9.2 dB at tt against the
+transistors' 3.28 dB (``signoff sim signoff/rusqa.toml model --corner tt``
+on that version). With no DC input the pinned current was 0.07 mA, with
+40 mV twice that of 20 mV, so the excess is the DC input's own
+modulation of the cg nodes' charge, which swings 0.3 V at 2 f_LO, and not a
+steering that an RF current sees. Each quad's switching function is now its
+swept switching curve (a DC sweep of its base voltage with the other quad
+held) taken at the LO waveform that the short transient puts on its bases.
+A first version pinned the nodes with voltage sources set from a separate
+operating point, which did not converge with the loads pinned; the
+transient pins are now 1 nF to a 0 V source, open at the operating point.
+
+1.25 Model agreement over the corners
+-------------------------------------
+
+Three ways of giving the model the upper quad's lag were run against the
+transistor mixer. The figures of the kept one come from the agree bench in a
+clean-clone CI run (2026-12-20, build/signoff/rusqa), and those of the
+second from the same run's block data read again by the model with the
+pole from the lag. The transistor gains are the agree bench's own (65 LO
+periods after 1.2 ns).
+
+1. A pole from the phase of the ce node's impedance with both quads held
+   (161 GHz at tt): 4.78 and 5.08 dB at tt against 3.28 and 3.58 dB, with a
+   factor of 2 in the IF transimpedance mended on the way (a test current
+   between the two load nodes is a differential current of twice its value).
+   Not run at the other corners.
+2. A pole from the lag of the current through the ce node and the held
+   upper quad at f_rf - f_lo (81 GHz at tt): errors of 0.10 dB at tt,
+   0.97 dB at ss_cold, 3.6 dB at ss_hot, 1.9 dB at ff_cold and 0.71 dB at
+   ff_hot. The pole that matches the lag overstates the loss where the lag
+   is large (at ss_hot 62 degrees, a pole at 42 GHz and a magnitude of 0.47,
+   against 0.71 measured).
+3. A pole from that transfer's magnitude and a delay for the rest of its
+   lag (134 GHz and 0.49 ps at tt, 79 GHz and 0.61 ps at ss_hot, 210 GHz and
+   0.38 ps at ff_cold): errors of 2.16 dB at tt, 1.51 dB at ss_cold,
+   0.47 dB at ss_hot, 3.12 dB at ff_cold and 2.40 dB at ff_hot.
+
+The third is kept, because it holds the measured transfer in magnitude and
+phase and its worst corner is the lower (3.12 against 3.6 dB). Its model
+stands above the transistors at every corner, more where the LO swing is
+wide: 0.47 dB at 0.17 V a side, 2.16 dB at 0.39 V and 3.12 dB at 0.63 V.
+That is the part that the static switching curve cannot hold, because at
+78 GHz a quad with a wide swing spends its transitions in charge that the
+DC sweep does not see (finding S4 of the design review). Taking the
+switching itself from a transient without the cg-node artefact of section
+1.24 would need an RF probe at 2 f_LO and two runs of opposite RF phase,
+which the CI budget does not hold. model_agreement stays on the pending
+list with its worst figure.
+
+1.26 A slip that moves the model's P1dB
+---------------------------------------
+
+The model's P1dB is about -6 dBm, and it comes from the transconductor: the
+output curve, read at the IF port, stays linear past 0.6 V. Five slips in
+the circuit netlists were tried at tt before one was planted.
+
+- Gm mirrors at a tenth of their width (w=13e-6): no 1 dB compression up to
+  -1.5 dBm, where the input leaves the swept range; with a tenth of the
+  current the pseudo-differential pair is nearly exponential and expands.
+- vbu divider top resistor 242.7 um for 142.7 um: -6.81 dBm, the upper quad
+  nearer saturation and the load curve down 1.6 dB at 0.56 V.
+- vbl divider top resistor 26.2 um for 66.2 um: -5.39 dBm.
+- Gm mirrors ten times wide (w=1300e-6), vbl divider bottom resistor
+  29.11 um, or the followers' collector resistors 13 um for 1.3 um: the
+  stack saturates and the LO-only transient stops at its first time point,
+  so the model is never reached.
+- The I channel's followers fed from a misspelt bias net: the block runs
+  finish, the output curve at the IF port spans +-52 nV, less than the IF at
+  -40 dBm, and the model stops with that message.
+
+The last is planted as follower_bias_open. It fails p1db because the model
+cannot give a figure, not with a figure below -25 dBm; no slip found moves
+the figure itself that far. By hand estimate the transconductor's own
+compression cannot fall below about -14 dBm, because its linear range stays
+near 2 Vt a side however little current it carries, and the runs above show
+the stack's headroom compressing softly. This is on the pending
+list as model_fault_figure.

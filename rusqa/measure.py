@@ -8,7 +8,7 @@ import numpy as np
 
 IF_HZ = 200e6
 LO_HZ = 78e9
-SETTLE_S = 1.8e-9            # settling before the IF window
+SETTLE_S = 1.2e-9            # settling before the IF window
 WINDOW_S = 130 / LO_HZ       # IF fit window, a third of the IF period
 RF_PEAK_V = 4.47e-3          # -40 dBm available in 100 ohm differential, matched
 SOURCE_OHM = 100.0           # differential RF source

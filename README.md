@@ -96,8 +96,8 @@ Status names the row's state in that run.
 | IF offset, worst of 30 samples (mV) | at most 10, tt | 37.7 | | | | | unmet, pending |
 | bias settle error 2 us after the ramp (%) | at most 10 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 | reference loop gain margin (dB) | at least 6 | 10.18 | 9.99 | 10.23 | 10.14 | 10.35 | met |
-| input P1dB (dBm), model | at least -25 | | | | | | model not built, pending |
-| model agreement (dB) | at most 1 | | | | | | model not built, pending |
+| input P1dB (dBm), model | at least -25 | -5.96 | -6.93 | -5.82 | -7.06 | -4.14 | met |
+| model agreement (dB) | at most 1 | 2.16 | 1.51 | 0.47 | 3.12 | 2.40 | unmet at four corners, pending |
 | DSB noise figure (dB), stretch, estimate | at most 22 | 4.38 | 4.17 | 5.99 | 3.20 | 4.85 | met, optimistic estimate |
 
 The mixer bench also prints figures that no row judges. They are given
@@ -180,6 +180,59 @@ resistors make their thermal noise in ngspice: benches/rppdnoise.sp reads
 4kTR within 0.03 % for one load resistor at every corner, and a resistor
 with noisy=0 gives none.
 
+### Model
+
+The real-number model, model/rusqa_model.sv, runs in Verilator. It computes
+each channel's conversion gain as a harmonic sum over the LO phase. Each
+quad's switching function is sampled at 512 points of one LO period and
+turned into Fourier coefficients, and the gain is
+
+  |V_if| = |Z_L| |G_m| E |sum_n c_lower(n) H(f_rf + n f_lo) c_upper(-2 - n)|
+
+summed over n = -101 to 101, with H(f) = exp(-j 2 pi f tau) / (1 + j f / f_ce)
+the upper quad's lag. Compression is the product of two describing
+functions, one of the transconductor's swept transfer at the input's
+amplitude and one of the output's swept transfer at the IF's amplitude.
+P1dB comes from a power sweep from -40 dBm upward. With square switching
+functions and no pole the model nulls at 0 and 180 degrees and peaks at 90
+and 270, and its tests hold it to the closed form within 0.1 dB (a null
+45 dB deep).
+
+The parameters come from block runs that the model and agree benches make
+at the corner they run, on the same netlists as the mixer bench, with the
+receiver opened at its inner nets (benches/blocks.py).
+
+| Parameter | Block run |
+|---|---|
+| G_m, the transconductance from the source EMF into a held lower quad at 156.2 GHz | .ac, RF source through the coupler and match, both quads held, ce nodes pinned through 1 nF |
+| transconductor input amplitude per volt of EMF | the same .ac, across the transconductor bases |
+| f_ce and tau | .ac at 78.2 GHz, a test current into the ce nodes, both quads held, load nodes pinned: the pole takes the transfer's magnitude and the delay the rest of its lag |
+| Z_L | .ac at 200 MHz, a test current into the load nodes, read at the IF port with the bench's IF load |
+| switching functions | DC sweep of each quad's bases with the other quad held, taken at the LO waveform at its bases from a 10-period LO-only transient of the whole receiver |
+| transconductor compression | DC sweep of the input, lower quad held, ce nodes pinned |
+| output compression | DC sweep of the input, both quads held with the upper bases at the LO's peak, read at the IF port |
+
+The model's gains and the transistors' from the agree bench are given
+below, from the same CI run. The model stands above the transistors at
+every corner, by more where the LO swing at the quad bases is wide, because
+the static switching curves do not hold the quads' loss at 78 GHz (Rusqa
+design failures, section 1.25).
+
+| Corner | LO swing a side (V) | Model I / Q (dB) | Transistors I / Q (dB) | Error (dB) |
+|---|---|---|---|---|
+| tt | 0.39 | 5.45 / 5.75 | 3.30 / 3.59 | 2.16 |
+| ss_cold | 0.20 | 4.07 / 4.45 | 2.55 / 2.95 | 1.51 |
+| ss_hot | 0.17 | -2.60 / -2.18 | -3.07 / -2.56 | 0.47 |
+| ff_cold | 0.63 | 8.76 / 9.87 | 5.64 / 6.78 | 3.12 |
+| ff_hot | 0.63 | 5.52 / 6.59 | 3.12 / 4.51 | 2.40 |
+
+The model's P1dB, -4.1 to -7.1 dBm, is set by the transconductor's
+compression; the output curve at the IF port stays linear past 0.6 V. The
+planted fault follower_bias_open (the I followers' bias on a misspelt net)
+fails p1db at every corner: the block runs see an output that cannot swing
+and the model stops. It does not move the figure itself below -25 dBm, and
+no slip tried did (section 1.26); this stands on the pending list.
+
 The rows of the drawn core alone, from `signoff run signoff/rusqa_core.toml`
 in the same CI run, are given below.
 
@@ -225,10 +278,18 @@ measurement code and netlist probes.
 | make bandedges | the mixer bench at 76 and 80 GHz LO at every corner |
 | make trimcode | vce_max and vcb_upper at the highest-current LO trim code |
 | make offset-breakdown | the offset by device group (SAMPLES, default 30; JOBS; GROUPS), about 8 CPU-hours at the default |
-| make model, datasheet | not built yet, listed in signoff/pending |
+| make model-build | builds the real-number model in Verilator into build/model |
+| make model | the model and agree benches at tt: the model's gains and P1dB beside the transistor mixer's gains |
+| make rfsweep | the mixer bench at tt with the LO tuned so that the RF spans 150 to 162 GHz |
+| make compression | the mixer bench at tt at -30 and -25 dBm of RF |
+| make datasheet | doc/datasheet.rst and its plots, from the tables of a named sign-off run and the sweeps above |
 
 The recorded targets (schematic, crossings, bandedges, trimcode,
-offset-breakdown, phase) are not part of CI.
+offset-breakdown, phase, rfsweep, compression) are not part of CI. CI does
+not run make typ either, to keep within its processor time; the row that
+make typ prints, cg_i_typ, is judged in the whole sign-off run. The model
+needs Verilator (5.0 or later) and a C++ compiler, which .ci/run installs
+from Debian's packages where they are missing.
 
 ## 5. Sign-off
 
