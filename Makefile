@@ -11,13 +11,14 @@ GDS     := build/layout/rusqa_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSED := x_slow_fastpass_hot,x_slow_fastpass_cold,x_fast_slowpass_cold,x_fast_slowpass_hot,x_fast_hot_low,x_slow_cold_top
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RFSWEEP := 74.9e9,76.4e9,78e9,79.4e9,80.9e9
 PHASES  := 0,30,60,90,120,150,180,210,240,270,300,330,360
 FINE    := -6,-4,-2,0,2,4,6
 SAMPLES ?= 30
 JOBS    ?= 2
 GROUPS  ?= lower,upper,gm,loads,followers,lobuf,ref,other,all
 
-.PHONY: typ phase corners signoff crossings bandedges trimcode schematic offset-breakdown test probes gds layout lvs pex picture model model-build datasheet
+.PHONY: typ phase corners signoff crossings bandedges rfsweep compression trimcode schematic offset-breakdown test probes gds layout lvs pex picture model model-build datasheet
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -44,6 +45,13 @@ crossings: probes gds
 
 bandedges: probes gds
 	signoff sim $(CONFIG) mixer --corner $(CORNERS) --at flo=76e9,80e9 --out build/bandedges
+
+# LO tuned so that RF = 2 flo + 200 MHz spans 150 to 162 GHz
+rfsweep: probes gds
+	signoff sim $(CONFIG) mixer -j $(JOBS) --corner tt --at flo=$(RFSWEEP) --out build/rfsweep
+
+compression: probes gds
+	signoff sim $(CONFIG) mixer -j $(JOBS) --corner tt --at pin_dbm=-30,-25 --out build/compression
 
 probes:
 	$(PYTHON) -m rusqa.probes
@@ -112,6 +120,18 @@ trimcode: probes gds
 	grep -H -e vce_max_v -e vcb_min_v -e vcb_lower_min_v $(TRIM)/*/spec/mixer_code11/*/run.log
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Reads the tables of finished runs and simulates nothing.
+
+RUN       := build/signoff/rusqa
+CORE_RUN  := build/signoff/rusqa_core
+
+datasheet:
+	$(PYTHON) -m rusqa.datasheet --run $(RUN) --core-run $(CORE_RUN) --phase doc/phase_tt.csv \
+	    --rfsweep build/rfsweep --compression build/compression --out doc/datasheet.rst --plots doc/
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
@@ -132,10 +152,3 @@ model: model-build gds
 	signoff sim $(CONFIG) model --corner tt --out build/model-tt
 	signoff sim $(CONFIG) agree --corner tt --out build/model-tt-agree
 
-# ------------------------------------------------------------------------------
-# Not built yet
-# ------------------------------------------------------------------------------
-
-datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1

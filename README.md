@@ -225,10 +225,17 @@ measurement code and netlist probes.
 | make bandedges | the mixer bench at 76 and 80 GHz LO at every corner |
 | make trimcode | vce_max and vcb_upper at the highest-current LO trim code |
 | make offset-breakdown | the offset by device group (SAMPLES, default 30; JOBS; GROUPS), about 8 CPU-hours at the default |
-| make model, datasheet | not built yet, listed in signoff/pending |
+| make rfsweep | the mixer bench at tt with the LO tuned over RF 150 to 162 GHz, into build/rfsweep |
+| make compression | the mixer bench at tt at -30 and -25 dBm RF, into build/compression |
+| make datasheet | doc/datasheet.rst and its plots from the tables of the runs above; simulates nothing |
+| make model | not built yet, listed in signoff/pending |
 
-The recorded targets (schematic, crossings, bandedges, trimcode,
-offset-breakdown, phase) are not part of CI.
+The recorded targets (schematic, crossings, bandedges, rfsweep,
+compression, trimcode, offset-breakdown, phase) and make datasheet are not
+part of CI. make datasheet reads build/signoff/rusqa and
+build/signoff/rusqa_core from `signoff run` on both configurations,
+doc/phase_tt.csv, build/rfsweep, build/compression and the model bench's
+tables in the run folder, and stops on any of them that is missing.
 
 ## 5. Sign-off
 
