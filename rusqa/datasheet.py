@@ -908,14 +908,15 @@ def values_rows(results):
 def open_rows(results):
     rows = []
     for result in results:
+        unmet = any(entry.state == "unmet" for entry in result.entries)
+        state = "unmet" if unmet else "not measured"
         if result.pending:
-            rows.append((result.row.name, "pending", result.pending))
-        elif not result.measured:
-            rows.append((result.row.name, "stretch row, not measured" if result.row.stretch else "not measured",
-                         result.reason or "signoff gave no reason"))
-        elif any(entry.state != "met" for entry in result.entries):
-            rows.append((result.row.name, "stretch row, gates nothing" if result.row.stretch else "unmet, not pending",
-                         "the run missed this row and it is not on the pending list"))
+            rows.append((result.row.name, f"{state}, pending", result.pending))
+        elif result.row.stretch and (unmet or not result.measured):
+            rows.append((result.row.name, f"stretch, {state}", result.reason or "a stretch row gates nothing"))
+        elif unmet or not result.measured:
+            rows.append((result.row.name, state, (result.reason + ". " if result.reason else "")
+                         + "The row is not on the pending list, so the sign-off fails."))
     return rows
 
 
@@ -1006,7 +1007,7 @@ def curve_phase(inputs):
         return [title, left_out_text("phase", "the transistor sweep of make phase")]
     source, command, points = inputs.phase
     plot_phase(path, inputs.command, points, source, inputs.model_phase)
-    caption = (f"Conversion gain against the external LO phase at tt. Transistors: {source}, from make phase "
+    caption = (f"Conversion gain against the lower-to-upper LO phase at tt. Transistors: {source}, from make phase "
                f"({command}).")
     if inputs.model_phase:
         caption += (f" Model: the model bench's phase table of run {inputs.model_folder.name}, with its shift of 0 "
@@ -1053,11 +1054,8 @@ def curve_compression(inputs):
         caption += f" The curve is the model's compression table of run {inputs.model_folder.name}."
     else:
         caption += " " + left_out_text("model", "the model bench's model_compression.txt")
-    p1db = inputs.run.results.get("p1db")
-    text = [title, "The gain against RF input power is shown below."]
-    if p1db and p1db.measured:
-        text.append(f"The model's input 1 dB compression point at tt is {show(inputs.run.value('p1db', TYPICAL))} dBm.")
-    return text + [figure(path, inputs.out, caption)]
+    return [title, "The gain against RF input power is shown below. The input 1 dB compression point (row p1db) is "
+                   "given in section 4.", figure(path, inputs.out, caption)]
 
 
 def curve_corners(inputs):
