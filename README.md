@@ -280,12 +280,16 @@ measurement code and netlist probes.
 | make offset-breakdown | the offset by device group (SAMPLES, default 30; JOBS; GROUPS), about 8 CPU-hours at the default |
 | make model-build | builds the real-number model in Verilator into build/model |
 | make model | the model and agree benches at tt: the model's gains and P1dB beside the transistor mixer's gains |
-| make rfsweep | the mixer bench at tt with the LO tuned so that the RF spans 150 to 162 GHz |
-| make compression | the mixer bench at tt at -30 and -25 dBm of RF |
-| make datasheet | doc/datasheet.rst and its plots, from the tables of a named sign-off run and the sweeps above |
+| make rfsweep | the mixer bench at tt with the LO tuned over RF 150 to 162 GHz, into build/rfsweep |
+| make compression | the mixer bench at tt at -30 and -25 dBm RF, into build/compression |
+| make datasheet | doc/datasheet.rst and its plots from the tables of the runs above; simulates nothing |
 
-The recorded targets (schematic, crossings, bandedges, trimcode,
-offset-breakdown, phase, rfsweep, compression) are not part of CI. CI does
+The recorded targets (schematic, crossings, bandedges, rfsweep,
+compression, trimcode, offset-breakdown, phase) and make datasheet are not
+part of CI. make datasheet reads build/signoff/rusqa and
+build/signoff/rusqa_core from `signoff run` on both configurations,
+doc/phase_tt.csv, build/rfsweep, build/compression and the model bench's
+tables in the run folder, and stops on any of them that is missing. CI does
 not run make typ either, to keep within its processor time; the row that
 make typ prints, cg_i_typ, is judged in the whole sign-off run. The model
 needs Verilator (5.0 or later) and a C++ compiler, which .ci/run installs
