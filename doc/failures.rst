@@ -790,3 +790,22 @@ compression cannot fall below about -14 dBm, because its linear range stays
 near 2 Vt a side however little current it carries, and the runs above show
 the stack's headroom compressing softly. This is on the pending
 list as model_fault_figure.
+
+1.27 CI time with the model benches
+-----------------------------------
+
+The model and agree benches at every corner, the model fault at every
+corner and the noise bench took a clean-clone CI run to 173 CPU-minutes
+(34 minutes of wall time, 2026-12-20), with other simulations beside it,
+against the 100 CPU-minutes that a two-core machine allows. Measured alone
+at tt, the model bench took 54 CPU-seconds after its sweeps were sized (the
+quad sweep to 1.1 times the LO's peak, the transconductor sweep to the end
+of the compression table) and the agree bench 180, of which the transistor
+mixer is 125 (65 LO periods after 1.2 ns, reading the gains within 0.03 dB
+of 130 periods). The mixer bench, run 13 times, now settles 1.2 ns instead
+of 1.8 ns. At tt that moved the gains by +0.02 and -0.01 dB, the upper and
+lower quads' lowest Vcb by -3.1 and -3.7 mV and the load drop by +3.5 mV
+(``signoff sim`` run folder rerun by hand with the shorter transient). The
+load drop is the one figure that moved towards its limit, and it keeps
+31 mV of margin at ss_cold. CI no longer runs make typ, whose row the whole
+sign-off run judges.
