@@ -9,7 +9,7 @@
 * The LO is on, 78 GHz in quadrature, AC-coupled onto the quad bases at
 * 0.25 V a side, the least that the mixer delivers at 3.135 V and -40 C. With
 * the LO off this bench reads 5 to 17 mV below the mixer bench. The drops are
-* averaged over the mixer bench's window, 130 LO periods after 1.8 ns.
+* averaged over the mixer bench's window, 130 LO periods after 1.2 ns.
 *
 * The LO nets' wiring capacitance to every ce and cg net is read from the
 * netlist by the bench's post step, unjudged.
@@ -65,7 +65,7 @@ xifq   vdd 0 ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf
 * Runs
 * ------------------------------------------------------------------------------
 
-.tran 0.5p 3.47n 1.8n 0.5p
+.tran 0.5p 2.87n 1.2n 0.5p
 .save v(vdd) v(ldi_p) v(ldi_n) v(ldq_p) v(ldq_n)
 
 .control
@@ -74,10 +74,10 @@ let drop_ip = v(vdd)-v(ldi_p)
 let drop_in = v(vdd)-v(ldi_n)
 let drop_qp = v(vdd)-v(ldq_p)
 let drop_qn = v(vdd)-v(ldq_n)
-meas tran dropip avg drop_ip from=1.8n to=3.47n
-meas tran dropin avg drop_in from=1.8n to=3.47n
-meas tran dropqp avg drop_qp from=1.8n to=3.47n
-meas tran dropqn avg drop_qn from=1.8n to=3.47n
+meas tran dropip avg drop_ip from=1.2n to=2.87n
+meas tran dropin avg drop_in from=1.2n to=2.87n
+meas tran dropqp avg drop_qp from=1.2n to=2.87n
+meas tran dropqn avg drop_qn from=1.2n to=2.87n
 let drops = vector(4)
 let drops[0] = dropip
 let drops[1] = dropin
