@@ -187,7 +187,9 @@ pending list.
      - serious
      - Shorter settling, a fitted third of the IF period, trapezoidal
        integration at a 0.2 ps cap, a 1 ns offset run and one make typ run,
-       each checked at tt against the 8 ns bench (section 1.15).
+       each checked at tt against the 8 ns bench (section 1.15). With the
+       model benches the mixer bench settles 1.2 ns and CI drops make typ
+       (section 1.27).
      - CPU time of each bench and of CI in the README
    * - S3
      - A vdd share on vbu alone would move the lower quad's Vce, and the

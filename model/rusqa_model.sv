@@ -55,6 +55,7 @@ module rusqa_model;
     real      port_gain [CHANNELS];
     real      fce       [CHANNELS];
     real      delay     [CHANNELS];
+    bit       held      [CHANNELS];
     real      s_lower   [CHANNELS][$];
     real      s_upper   [CHANNELS][$];
     real      curve_x   [CHANNELS][2][$];
@@ -443,6 +444,8 @@ module rusqa_model;
       end
       x_low = curve_x[channel][curve][low];
       x_high = curve_x[channel][curve][high];
+      if (at <= curve_x[channel][curve][0]) return curve_y[channel][curve][0];
+      if (at >= x_high && high == curve_x[channel][curve].size() - 1) return curve_y[channel][curve][high];
       return curve_y[channel][curve][low]
              + (curve_y[channel][curve][high] - curve_y[channel][curve][low]) * (at - x_low) / (x_high - x_low);
     endfunction
@@ -476,13 +479,22 @@ module rusqa_model;
       return 2.0 * sum / THETA_POINTS / (slope[channel][curve] * amplitude);
     endfunction
 
+    // The input must stay within the transconductor's sweep. The output may
+    // leave its own: it is held at the curve's end, the furthest that the
+    // swept drive took it, and a note says so once a channel.
     function void check_range(int channel, int curve, real amplitude, real p_dbm);
       real first = curve_x[channel][curve][0];
       real last = curve_x[channel][curve][curve_x[channel][curve].size() - 1];
 
-      if (amplitude >= last || -amplitude <= first)
+      if (amplitude < last && -amplitude > first) return;
+      if (curve == GM_CURVE)
         fail($sformatf("amplitude %g of %s of channel %s at %g dBm lies beyond the curve (%g to %g)",
                        amplitude, curve_names[curve], channel_names[channel], p_dbm, first, last));
+      if (!held[channel]) begin
+        held[channel] = 1'b1;
+        $display("note: channel %s output from %0g dBm held at the end of its curve (%g to %g)",
+                 channel_names[channel], p_dbm, first, last);
+      end
     endfunction
 
     // ----------------------------------------------------------------------------

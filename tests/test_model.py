@@ -267,10 +267,19 @@ def test_no_compression_fails(binary, tmp_path):
         run(binary, tmp_path, values, shift_deg=90)
 
 
-def test_amplitude_beyond_curve_fails(binary, tmp_path):
-    values = params(channel(), channel(load_curve=([-0.05, 0.05], [-0.05, 0.05])))
-    with pytest.raises(ModelError, match="load_curve of channel q .* beyond the curve"):
+def test_amplitude_beyond_transconductor_curve_fails(binary, tmp_path):
+    values = params(channel(), channel(gm_curve=([-0.05, 0.05], [-0.05, 0.05])))
+    with pytest.raises(ModelError, match="gm_curve of channel q .* beyond the curve"):
         run(binary, tmp_path, values, shift_deg=90)
+
+
+def test_output_beyond_its_curve_is_held(binary, tmp_path):
+    limit = 1e-6
+    values = params(channel(), channel(load_curve=([-limit, limit], [-limit, limit])))
+    figures = run(binary, tmp_path, values, shift_deg=90)
+    assert figures["p1db_q_dbm"] == pytest.approx(-40)
+    assert figures["p1db_dbm"] == pytest.approx(-40)
+    assert any("channel q output" in note and "held" in note for note in figures.notes)
 
 
 # ------------------------------------------------------------------------------

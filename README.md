@@ -246,12 +246,13 @@ in the same CI run, are given below.
 The planted fault startup_open (the start-up kick left open) fails the
 startup row in signoff/rusqa.toml, as it must.
 
-The figure below, from `make phase` at tt on the schematic of the first cut
-(doc/phase_tt.csv, 2026-12-19), shows the conversion gain against the phase
-by which the upper LO lags the lower one. It has not been redrawn on the
-drawn core, where a sweep at -8, 0, 8, 75, 90, 105 and 120 degrees gave
--19.0, -36.6, -23.7, 1.2, 3.0, 2.5 and 0.6 dB of I gain, with the loads at
-204 ohm (section 1.23).
+The figure below, from `make phase` at tt on the drawn core (extracted,
+doc/phase_tt.csv, 2026-12-20), shows the conversion gain against the phase
+by which the upper LO lags the lower one. The null falls at -0.92 degrees
+(-37.2 dB of I gain at 0 degrees) and the gain at 90 degrees is 3.41 dB on I
+and 3.68 dB on Q. The phase bench drives lo0 and lo90 from two sources in
+place of the LO coupler, and its gain at 90 degrees stands about 0.1 dB
+above the mixer bench's.
 
 ![Conversion gain against LO phase](doc/phase_tt.png)
 
@@ -432,22 +433,16 @@ makes of it.
 
 | Bench | One run (CPU-s) | Runs in CI | CI share (CPU-min) |
 |---|---|---|---|
-| mixer, 3.47 ns, extracted core | 202 | 14 (13 in rusqa.toml, 1 in make typ) | 47 |
+| mixer, 2.87 ns, extracted core | 176 | 13 | 38 |
 | inphase, two runs of 4.17 ns | 449 | 1 | 7.5 |
 | offset, 0.8 ns a sample | 51 | 30 | 25 |
 | startup, 3 us, LO off | 24 | 10 (5, and 5 for the fault) | 4 |
 | refloop | 7.5 | 5 | 0.6 |
+| model, block runs and the model | 54 | 10 (5, and 5 for the fault) | 9 |
+| agree, block runs, the model and a 2.03 ns mixer | 180 | 5 | 15 |
 | noise, 12 noise runs with the LO held, extracted core | 18 (17 to 32 over the corners) | 5 | 2 |
-| core, drawn core alone | 122 | 5 | 10 |
+| core, drawn core alone | 122 at 3.47 ns, not measured again at 2.87 ns | 5 | at most 10 |
 | DRC (make layout) | 35 | 1 | 0.6 |
+| model build in Verilator | 19 | 1, and 1 in the tests | 0.6 |
 
-The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
-.ci/run`) was run twice on 2026-12-20 on this 8-core machine, each time with
-other simulations of the session running beside it: 19.5 minutes of wall
-time and 91.4 CPU-minutes (user and system) the first time, 19.5 minutes
-and 98.7 CPU-minutes on the final design. A third run on the final design,
-with nothing else running, took 15.4 minutes and 82.0 CPU-minutes. The
-figures of section 3 come from the first run and are the same in all three.
-On a 2-core machine that is about 45 minutes, inside CI's 120. The benches were cut from 346
-CPU-minutes by shorter settling, a fitted third of the IF period and
-trapezoidal integration (Rusqa design failures, section 1.15).
+CI_TIME_SENTENCE
