@@ -105,10 +105,9 @@ pending list.
      - Five slips were run through the model before one was planted
        (section 1.26). Those that left the stack working moved the model's
        P1dB by less than 1 dB or raised it. The planted one, the I
-       followers' bias on a misspelt net, stops the model at every corner,
-       so p1db fails without a figure. No slip moved the figure itself below
-       -25 dBm; this stays on the pending list.
-     - fault follower_bias_open; pending row model_fault_figure
+       followers' bias on a misspelt net, leaves an output that cannot
+       swing, and the model reads -40 dBm at tt.
+     - fault follower_bias_open in signoff/rusqa.toml
    * - R10
      - Each femtofarad of difference between the LO nets moves the
        alignment by 2 to 4 degrees.

@@ -780,16 +780,22 @@ the circuit netlists were tried at tt before one was planted.
   stack saturates and the LO-only transient stops at its first time point,
   so the model is never reached.
 - The I channel's followers fed from a misspelt bias net: the block runs
-  finish, the output curve at the IF port spans +-52 nV, less than the IF at
-  -40 dBm, and the model stops with that message.
+  finish, and the output curve at the IF port spans +-52 nV, less than the
+  IF at -40 dBm.
 
-The last is planted as follower_bias_open. It fails p1db because the model
-cannot give a figure, not with a figure below -25 dBm; no slip found moves
-the figure itself that far. By hand estimate the transconductor's own
-compression cannot fall below about -14 dBm, because its linear range stays
-near 2 Vt a side however little current it carries, and the runs above show
-the stack's headroom compressing softly. This is on the pending
-list as model_fault_figure.
+The last is planted as follower_bias_open. At first the model stopped on an
+output beyond its curve, and signoff's fault check, which wants a figure
+that moves from pass to fail, found p1db failing without a figure
+(clean-clone CI run, 2026-12-20). The model now holds an output beyond its
+swept curve at the curve's end, the furthest that the swept drive took it,
+and says so in a note, while an input beyond the transconductor's sweep
+still stops it. Under the slip the I channel is compressed by more than
+1 dB at -40 dBm and p1db reads -40 dBm, the start of the power sweep
+(``signoff sim signoff/rusqa.toml model --corner tt`` on a patched copy).
+By hand estimate the transconductor's own compression cannot fall below
+about -14 dBm, because its linear range stays near 2 Vt a side however
+little current it carries, so only an output that cannot swing moves the
+figure that far.
 
 1.27 CI time with the model benches
 -----------------------------------
@@ -805,7 +811,14 @@ mixer is 125 (65 LO periods after 1.2 ns, reading the gains within 0.03 dB
 of 130 periods). The mixer bench, run 13 times, now settles 1.2 ns instead
 of 1.8 ns. At tt that moved the gains by +0.02 and -0.01 dB, the upper and
 lower quads' lowest Vcb by -3.1 and -3.7 mV and the load drop by +3.5 mV
-(``signoff sim`` run folder rerun by hand with the shorter transient). The
-load drop is the one figure that moved towards its limit, and it keeps
-31 mV of margin at ss_cold. CI no longer runs make typ, whose row the whole
+(``signoff sim`` run folder rerun by hand with the shorter transient). At
+the fast corners the shorter settling reads more: in the clean-clone CI runs
+of 2026-12-20 the I/Q imbalance went from 0.97 to 1.13 dB at ff_cold and
+from 1.10 to 1.29 dB at ff_hot, and the phase error from 3.60 to 4.48
+degrees and from 3.70 to 4.31 degrees. The imbalance row was already
+pending at ff_hot and now misses at ff_cold too; the phase error row is
+still met. The load drop is the one figure that moved towards its limit
+where it is met, and it keeps 32 mV of margin at ss_cold. Even so the CI
+run took 176.8 CPU-minutes (README, section 9), and that stays on the
+pending list as ci_time. CI no longer runs make typ, whose row the whole
 sign-off run judges.

@@ -84,15 +84,15 @@ Status names the row's state in that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| I conversion gain (dB) | 3 at tt, 0 at every corner | 3.28 | 2.43 | -3.13 | 5.74 | 3.02 | unmet at ss_hot, pending |
-| Q conversion gain (dB) | 3 at tt, 0 at every corner | 3.58 | 2.87 | -2.68 | 6.70 | 4.12 | unmet at ss_hot, pending |
-| I/Q gain imbalance (dB) | at most 1 | 0.30 | 0.44 | 0.46 | 0.97 | 1.10 | unmet at ff_hot, pending |
-| I/Q phase error (degrees) | at most 5 | 1.67 | 2.83 | 1.65 | 3.60 | 3.70 | met |
+| I conversion gain (dB) | 3 at tt, 0 at every corner | 3.30 | 2.44 | -3.17 | 5.72 | 3.04 | unmet at ss_hot, pending |
+| Q conversion gain (dB) | 3 at tt, 0 at every corner | 3.57 | 2.88 | -2.67 | 6.85 | 4.33 | unmet at ss_hot, pending |
+| I/Q gain imbalance (dB) | at most 1 | 0.27 | 0.44 | 0.50 | 1.13 | 1.29 | unmet at ff_cold and ff_hot, pending |
+| I/Q phase error (degrees) | at most 5 | 1.62 | 3.12 | 1.66 | 4.48 | 4.31 | met |
 | in-phase rejection (dB) | at least 20, tt | 34.6 | | | | | met |
-| power (mW) | at most 200, tt | 92.8 | | | | | met |
-| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.331 | 1.281 | 1.321 | 1.529 | 1.422 | unmet at ff_cold, pending |
-| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.454 | 0.431 | | 0.478 | | met |
-| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.217 | -0.023 | | -0.514 | | unmet at ff_cold, pending |
+| power (mW) | at most 200, tt | 92.9 | | | | | met |
+| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.331 | 1.281 | 1.319 | 1.529 | 1.422 | unmet at ff_cold, pending |
+| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.458 | 0.432 | | 0.481 | | met |
+| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.220 | -0.024 | | -0.530 | | unmet at ff_cold, pending |
 | IF offset, worst of 30 samples (mV) | at most 10, tt | 37.7 | | | | | unmet, pending |
 | bias settle error 2 us after the ramp (%) | at most 10 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 | reference loop gain margin (dB) | at least 6 | 10.18 | 9.99 | 10.23 | 10.14 | 10.35 | met |
@@ -229,9 +229,10 @@ design failures, section 1.25).
 The model's P1dB, -4.1 to -7.1 dBm, is set by the transconductor's
 compression; the output curve at the IF port stays linear past 0.6 V. The
 planted fault follower_bias_open (the I followers' bias on a misspelt net)
-fails p1db at every corner: the block runs see an output that cannot swing
-and the model stops. It does not move the figure itself below -25 dBm, and
-no slip tried did (section 1.26); this stands on the pending list.
+must fail p1db at every corner: the block runs see an output that cannot
+swing, and the model, which holds an output beyond its swept curve at the
+curve's end, reads -40 dBm, compressed already at the start of its power
+sweep (section 1.26).
 
 The rows of the drawn core alone, from `signoff run signoff/rusqa_core.toml`
 in the same CI run, are given below.
@@ -445,4 +446,14 @@ makes of it.
 | DRC (make layout) | 35 | 1 | 0.6 |
 | model build in Verilator | 19 | 1, and 1 in the tests | 0.6 |
 
-CI_TIME_SENTENCE
+The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
+.ci/run`) with the model benches took 39.4 minutes of wall time and 176.8
+CPU-minutes (user and system) on this 8-core machine on 2026-12-20, with
+nothing else running for all but its first five minutes. That is beyond the
+100 CPU-minutes that CI allows, and it stands on signoff/pending as
+ci_time. Measured one at a time, the benches of the table add up to about
+115 CPU-minutes; signoff runs them eight at a time, and each run then takes
+more processor time. The run before the model benches took 82.0
+CPU-minutes under the same conditions. The benches were cut from 346
+CPU-minutes by shorter settling, a fitted third of the IF period and
+trapezoidal integration (Rusqa design failures, sections 1.15 and 1.27).
