@@ -818,7 +818,7 @@ from 1.10 to 1.29 dB at ff_hot, and the phase error from 3.60 to 4.48
 degrees and from 3.70 to 4.31 degrees. The imbalance row was already
 pending at ff_hot and now misses at ff_cold too; the phase error row is
 still met. The load drop is the one figure that moved towards its limit
-where it is met, and it keeps 32 mV of margin at ss_cold. Even so the CI
-run took 176.8 CPU-minutes (README, section 9), and that stays on the
-pending list as ci_time. CI no longer runs make typ, whose row the whole
+where it is met, and it keeps 32 mV of margin at ss_cold. Even so the last
+clean-clone CI run took 173.5 CPU-minutes (README, section 9), and that
+stays on the pending list as ci_time. CI no longer runs make typ, whose row the whole
 sign-off run judges.
