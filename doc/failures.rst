@@ -762,6 +762,18 @@ switching itself from a transient without the cg-node artefact of section
 which the CI budget does not hold. model_agreement stays on the pending
 list with its worst figure.
 
+The kept model also misplaces the phase curve. At tt its phase table (model
+bench, last clean-clone CI run) peaks at 5.76 dB at an external LO phase of
+75 degrees and nulls at 160 and 340 degrees, only 9.5 dB down, while the
+transistors null at -0.9 degrees, 37 dB down, and peak near 90 degrees
+(make phase on the drawn core). With square switching functions the model
+nulls at 0 and 180 degrees as it must (its tests), so the fault lies in the
+measured inputs: the static switching curves at the transient's LO
+waveforms carry none of the quads' own switching delay, and one pole and
+one delay fitted at 78.2 GHz do not give the upper quad's lag at the other
+products. The datasheet's phase plot shows both curves. This stands on the
+pending list as model_phase_shape.
+
 1.26 A slip that moves the model's P1dB
 ---------------------------------------
 

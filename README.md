@@ -232,6 +232,12 @@ design failures, section 1.25).
 | ff_cold | 0.63 | 8.76 / 9.87 | 5.64 / 6.78 | 3.12 |
 | ff_hot | 0.63 | 5.52 / 6.59 | 3.12 / 4.51 | 2.40 |
 
+The model's gain against LO phase is also misplaced: at tt it peaks at 75
+degrees and nulls at 160 and 340 degrees only 9.5 dB down, where the
+transistors null at -0.9 degrees and peak near 90 (section 1.25, pending as
+model_phase_shape). `make rfsweep` exits 1 because the gain row of tt
+misses at 162 GHz (2.49 dB), though its tables are complete.
+
 The model's P1dB, -4.1 to -7.1 dBm, is set by the transconductor's
 compression; the output curve at the IF port stays linear past 0.6 V. The
 planted fault follower_bias_open (the I followers' bias on a misspelt net)
