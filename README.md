@@ -463,8 +463,10 @@ The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
 .ci/run`) with the model benches took 32.1 minutes of wall time and 173.5
 CPU-minutes (user and system) on this 8-core machine on 2026-12-20, with
 nothing else running; the run before it, with the last phase sweeps
-finishing beside it for five minutes, took 39.4 and 176.8. The figures of
-section 3 come from the last run and are the same in both. That is beyond the
+finishing beside it for five minutes, took 39.4 and 176.8. A last run on
+the final commit, with nothing else running, exited 0 in 32.3 minutes and
+174.9 CPU-minutes, with the same verdicts. The figures of section 3 come
+from these runs and are the same in all three. That is beyond the
 100 CPU-minutes that CI allows, and it stands on signoff/pending as
 ci_time. Measured one at a time, the benches of the table add up to about
 115 CPU-minutes; signoff runs them eight at a time, and each run then takes
