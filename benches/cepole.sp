@@ -22,7 +22,7 @@ vup    lou_p 0 {vbu+0.175}
 vun    lou_n 0 {vbu-0.175}
 
 xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n igm_i igm_q
-+      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n rusqa_core
++      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n rusqa_core
 
 itest  cei_n cei_p dc 0 ac 1
 

@@ -24,7 +24,7 @@ vup    lou_p 0  {vbu+0.175}
 vun    lou_n 0  {vbu-0.175}
 
 xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n igm_i igm_q
-+      vdd vdd vdd vdd cei_p cei_n ceq_p ceq_n rusqa_core
++      vdd vdd vdd vdd cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n rusqa_core
 
 * test current and RF drive
 itest  cei_n cei_p dc 0 ac 1
@@ -40,7 +40,7 @@ run
 let zce = v(cei_p)-v(cei_n)
 let phce = cph(zce)
 meas ac cepole_hz when phce=-0.785398
-let hcg = -(v(xcore.xchq.cg_p)-v(xcore.xchq.cg_n))/(v(xcore.xchq.eg_p)-v(xcore.xchq.eg_n))
+let hcg = -(v(cgq_p)-v(cgq_n))/(v(xcore.xchq.eg_p)-v(xcore.xchq.eg_n))
 let phcg = cph(hcg)
 meas ac cgpole_hz when phcg=-0.785398
 let cepole = cepole_hz/1e9

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt rusqa_chan vdd gnd rf_p rf_n lol_p lol_n lou_p lou_n ibias if_p if_n
-+ ce_p ce_n
++ ce_p ce_n cg_p cg_n
 
 * mirror input, bias to the transconductor bases
 xqm    ibias ibias em     gnd npn13G2 Nx=1                  $ one instance, 1:4 to each side
@@ -79,9 +79,11 @@ xcm    ibias gnd cap_cmim w=10e-6 l=10e-6                   $ 150 fF, mirror nod
 * ------------------------------------------------------------------------------
 
 .subckt rusqa_core vdd gnd rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n
-+ igm_i igm_q ifi_p ifi_n ifq_p ifq_n cei_p cei_n ceq_p ceq_n
++ igm_i igm_q ifi_p ifi_n ifq_p ifq_n cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n
 
-xchi vdd gnd rfi_p rfi_n lol_p lol_n lou_p lou_n igm_i ifi_p ifi_n cei_p cei_n rusqa_chan
-xchq vdd gnd rfq_p rfq_n lol_p lol_n lou_p lou_n igm_q ifq_p ifq_n ceq_p ceq_n rusqa_chan
+xchi vdd gnd rfi_p rfi_n lol_p lol_n lou_p lou_n igm_i ifi_p ifi_n cei_p cei_n cgi_p cgi_n
++    rusqa_chan
+xchq vdd gnd rfq_p rfq_n lol_p lol_n lou_p lou_n igm_q ifq_p ifq_n ceq_p ceq_n cgq_p cgq_n
++    rusqa_chan
 
 .ends rusqa_core

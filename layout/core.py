@@ -287,6 +287,8 @@ def quads(side, names):
     # cg risers and IF risers
     side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(6) + CG_TRACK)
     side.wire(3, X_CG["cg_n"], row(-2) + TOP, X_CG["cg_n"], row(4) + CG_TRACK)
+    side.label(names["cg_p"], 3, X_CG["cg_p"], row(0) + CG_TRACK)
+    side.label(names["cg_n"], 3, X_CG["cg_n"], row(0) + CG_TRACK)
     side.wire(3, X_IF["if_p"], row(1) + TOP, X_IF["if_p"], IF[0])
     side.wire(3, X_IF["if_n"], row(3) + TOP, X_IF["if_n"], IF[1])
     side.cut(VIA[3], X_IF["if_p"], IF[0])
@@ -424,8 +426,10 @@ def channel(side, names):
         side.stack(x, Y_GND, 1, 4)
 
 
-I_NAMES = dict(rf_p="rfi_p", rf_n="rfi_n", ibias="igm_i", if_p="ifi_p", if_n="ifi_n", ce_p="cei_p", ce_n="cei_n")
-Q_NAMES = dict(rf_p="rfq_p", rf_n="rfq_n", ibias="igm_q", if_p="ifq_p", if_n="ifq_n", ce_p="ceq_p", ce_n="ceq_n")
+I_NAMES = dict(rf_p="rfi_p", rf_n="rfi_n", ibias="igm_i", if_p="ifi_p", if_n="ifi_n", ce_p="cei_p", ce_n="cei_n",
+               cg_p="cgi_p", cg_n="cgi_n")
+Q_NAMES = dict(rf_p="rfq_p", rf_n="rfq_n", ibias="igm_q", if_p="ifq_p", if_n="ifq_n", ce_p="ceq_p", ce_n="ceq_n",
+               cg_p="cgq_p", cg_n="cgq_n")
 channel(Side(False), I_NAMES)
 channel(Side(True), Q_NAMES)
 

@@ -760,8 +760,9 @@ PORT_NOTES = """
 The LO ports, like the RF ports, must be driven through a DC block, because
 the LO buffer's input attenuator returns to its bias node. The core also
 brings out the upper quads' common-emitter nodes (cei_p, cei_n, ceq_p and
-ceq_n) for peaking inductors outside the drawn core. They are left
-unconnected in top/rusqa.sp.
+ceq_n), left unconnected in top/rusqa.sp, and the lower quads' cg nodes
+(cgi_p, cgi_n, cgq_p and cgq_n), each pair tuned at the RF by a lumped
+inductor outside the drawn core.
 """
 
 TRIM_NOTES = """

@@ -150,10 +150,9 @@ def noise(folder):
     return figures
 
 
-# LO nets, and the common-emitter (ports) and cg nets by their extracted names
+# LO nets, and the common-emitter and cg ports
 LO_NETS = ("lol_p", "lol_n", "lou_p", "lou_n")
-NODE_NETS = {"cei_p": "cei_p", "cei_n": "cei_n", "ceq_p": "ceq_p", "ceq_n": "ceq_n",
-             "cgi_p": "xchi_cg_p", "cgi_n": "xchi_cg_n", "cgq_p": "xchq_cg_p", "cgq_n": "xchq_cg_n"}
+NODE_NETS = {name: name for name in ("cei_p", "cei_n", "ceq_p", "ceq_n", "cgi_p", "cgi_n", "cgq_p", "cgq_n")}
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 

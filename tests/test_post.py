@@ -158,9 +158,9 @@ CORE_NETLIST = """\
 C9 lol_p cei_p 1p
 .ends other
 .subckt rusqa_core vdd gnd lol_p lol_n lou_p lou_n cei_p cei_n
-Cw0 lol_p xchi_cg_p 2.0f
-Cw1 xchi_cg_p lol_n 1.5e-15
-Cw2 lol_p xchi_cg_p 0.5f
+Cw0 lol_p cgi_p 2.0f
+Cw1 cgi_p lol_n 1.5e-15
+Cw2 lol_p cgi_p 0.5f
 Cw3 cei_p lou_p
 + 3f
 Cw4 lou_n cei_p 1f

@@ -53,11 +53,13 @@ lo90.
 | ifi_p, ifi_n, ifq_p, ifq_n | output | IF, into 2 kohm and 0.2 pF differential |
 | lotrim0, lotrim1 | static input | LO-buffer bias code, tied to gnd or vdd |
 
-The core differs from the plan's port list by four ports, cei_p, cei_n,
-ceq_p and ceq_n. They bring out the upper quads' common-emitter nodes, so
-that peaking inductors can be added outside the drawn core and so that the
+The core differs from the plan's port list by eight ports. cei_p, cei_n,
+ceq_p and ceq_n bring out the upper quads' common-emitter nodes, so that
+peaking inductors can be added outside the drawn core and so that the
 cepole block run can reach the node. In top/rusqa.sp they are left
-unconnected. The LO ports, like the RF ports, must be driven through a DC
+unconnected. cgi_p, cgi_n, cgq_p and cgq_n bring out the lower quads' cg
+nodes, and top/rusqa.sp tunes each pair at the RF with a lumped inductor
+between its two halves. The LO ports, like the RF ports, must be driven through a DC
 block, because the LO buffer's input attenuator returns to its bias node.
 
 The LO trim pins select the LO-buffer bias. The sixteen main units of each
