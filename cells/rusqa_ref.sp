@@ -57,11 +57,14 @@ xmsum  bias_gate   bias_gate   vdd        vdd   sg13_hv_pmos  w=35e-6  l=1e-6  n
 * Outputs
 * ------------------------------------------------------------------------------
 
-* Gm mirrors, 26 units
-* One unit over the 25 of the plan, to give the upper-quad loads a margin
-* over their 0.4 V drop at ss_cold, 3.135 V and -40 C, on the drawn core.
-xmgi   igm_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=130e-6  l=1e-6  ng=26  as=26.2e-12  ad=24.7e-12  ps=150.48e-6  pd=139.88e-6
-xmgq   igm_q       bias_gate   vdd        vdd   sg13_hv_pmos  w=130e-6  l=1e-6  ng=26  as=26.2e-12  ad=24.7e-12  ps=150.48e-6  pd=139.88e-6
+* Gm mirrors, 19 units of the bias sum and 8 of the PTAT core
+* The PTAT units raise the slope to 0.2 %/K, about 9 % more current at 125 C,
+* where the HBTs' fT falls. The mix holds the -40 C current of the earlier 26
+* bias-sum units, so the load drop at 3.135 V and -40 C keeps its margin.
+xmgi   igm_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=95e-6   l=1e-6  ng=19  as=18.8e-12  ad=18.8e-12  ps=107.52e-6  pd=107.52e-6
+xmgq   igm_q       bias_gate   vdd        vdd   sg13_hv_pmos  w=95e-6   l=1e-6  ng=19  as=18.8e-12  ad=18.8e-12  ps=107.52e-6  pd=107.52e-6
+xmti   igm_i       core_gate   vdd        vdd   sg13_hv_pmos  w=40e-6   l=1e-6  ng=8   as=9.1e-12   ad=7.6e-12   ps=53.64e-6   pd=43.04e-6
+xmtq   igm_q       core_gate   vdd        vdd   sg13_hv_pmos  w=40e-6   l=1e-6  ng=8   as=9.1e-12   ad=7.6e-12   ps=53.64e-6   pd=43.04e-6
 
 * follower sinks, 12 units
 xmfi   ief_i       bias_gate   vdd        vdd   sg13_hv_pmos  w=60e-6  l=1e-6  ng=12  as=12.9e-12  ad=11.4e-12  ps=75.16e-6  pd=64.56e-6

@@ -122,25 +122,19 @@ Y_ARRAY = 24.0 + 2 * ROW_PITCH
 Y_BIAS  = Y_RES + 4.0
 
 # track offsets from a cell's origin
-LO_NEAR        = -0.6                  # LO of columns 0-1, just under the emitters
-LO_FAR         = {0: -2.14, 1: -2.54}  # LO of columns 2-3, lower and upper rows
+LO_TRACK       = (-0.6, -1.68)         # two LO tracks a row, evenly above and below the base pin
 CG_TRACK       = -3.14
 NEAR, FAR      = -1.14, -1.94          # RF pair
 LOW_TRACK      = -2.74                 # eg_p
 HIGH_TRACK     = {-1: 2.3, -2: 3.3}    # eg_n, clear of the cg tracks
 TOP, TOP_SHIFT = 1.13, 1.93            # collectors
 
-# common-emitter lines, one per column and half, and their links mid-array
-CE_LINE     = -1.5
-Y_LINK_LOW  = row(3) + 2.5
-Y_LINK_HOP  = row(4) + 1.9
-Y_LINK_HIGH = row(4) + 2.5
-X_LINK_P    = column(1) - COLUMN / 2
-X_LINK_N    = X_LINK_P - 2 * PITCH
-X_CG        = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
-X_EDGE      = column(3) - COLUMN / 2
-X_DROP      = -SPINE - 0.4
-X_IF        = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
+# common-emitter lines, one per column, joined above the array
+CE_LINE = -1.5
+Y_CE    = {"ce_n": row(7) + 2.3, "ce_p": row(7) + 3.1}
+X_CG    = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
+X_EDGE  = column(3) - COLUMN / 2
+X_IF    = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
 
 # LO risers on the spine, global x; each net sees the same crossings over both channels
 RISER = {"lol_p": -2.1, "lou_n": -0.7, "lou_p": 0.7, "lol_n": 2.1}
@@ -154,11 +148,17 @@ IF = [row(7) + CELL_TOP + 0.5 + i * PITCH for i in range(2)]
 Y_LOAD = IF[1] + 1.9
 Y_VDD  = Y_LOAD + 7.6
 
-# Each switch's four cells share the array centre: the lower quad has a and c
-# (ce_p) and b and d (ce_n) in diagonal 2 x 2 blocks, the upper quad follows.
-LOWER = ["aabb", "ccdd", "ddcc", "bbaa"]
-UPPER = ["aacc", "bbdd", "ddbb", "ccaa"]
+# Columns 0 and 3 hold the ce_p switches and columns 1 and 2 the ce_n ones, so
+# that every switch's four cells share the array centre and each row has one
+# cg or IF net. Each row's two LO nets take the tracks above and below the
+# base pins in turn, so that every ce line meets both halves of each LO pair
+# on both tracks.
+LOWER = ["abba", "cddc", "cddc", "abba"]
+UPPER = ["acca", "bddb", "bddb", "acca"]
+FIRST = {0: "lol_p", 2: "lol_n", 4: "lol_p", 6: "lol_n",
+         1: "lou_p", 3: "lou_n", 5: "lou_p", 7: "lou_n"}
 GM    = {-1: "ppnn", -2: "nnpp"}
+CE    = "pnnp"
 
 # collector, base, emitter of each switch
 LOWER_NETS = {"a": ("ce_p", "lol_p", "cg_p"), "b": ("ce_n", "lol_n", "cg_p"),
@@ -226,12 +226,14 @@ def quads(side, names):
     for r in range(4):
         for k, pattern, nets in ((2 * r, LOWER[r], LOWER_NETS), (2 * r + 1, UPPER[r], UPPER_NETS)):
             y = row(k)
+            first = FIRST[k]
+            track = {}
             for c, switch in enumerate(pattern):
                 x = column(c)
+                base = nets[switch][1]
+                track[base] = y + LO_TRACK[0 if base == first else 1]
                 hbt(side, x, y)
-                stub(side, x + PIN_B[0], y + PIN_B[1], y + (LO_NEAR if c < 2 else LO_FAR[k % 2]))
-                if c >= 2:
-                    side.stack(x + PIN_B[0], y + LO_FAR[k % 2], 3, 5)
+                stub(side, x + PIN_B[0], y + PIN_B[1], track[base])
                 if k % 2 == 0:
                     stub(side, x + PIN_E[0], y, y + CG_TRACK)
                     side.wire(3, x + CE_LINE, y + TOP, x, y + TOP)
@@ -239,16 +241,11 @@ def quads(side, names):
                     side.cut(VIA[3], x, y + TOP)
                     side.wire(3, x + CE_LINE, y, x + PIN_E[0], y)
 
-            # LO pair: the net of columns 0-1 on Metal4, the other on Metal5
-            # until it meets the spine
-            near, far = nets[pattern[0]][1], nets[pattern[2]][1]
-            side.wire(4, column(1) + PIN_B[0], y + LO_NEAR, riser(side, near), y + LO_NEAR)
-            side.wire(5, column(3) + PIN_B[0], y + LO_FAR[k % 2], X_DROP, y + LO_FAR[k % 2])
-            side.cut(VIA[4], X_DROP, y + LO_FAR[k % 2])
-            side.wire(4, X_DROP, y + LO_FAR[k % 2], riser(side, far), y + LO_FAR[k % 2])
-            if not side.mirror:
-                LO_TRACKS[near].append(y + LO_NEAR)
-                LO_TRACKS[far].append(y + LO_FAR[k % 2])
+            # both LO tracks run the whole row to the spine
+            for net, level in track.items():
+                side.wire(4, column(3) + PIN_B[0], level, riser(side, net), level)
+                if not side.mirror:
+                    LO_TRACKS[net].append(level)
 
             if k % 2 == 0:
                 cg = nets[pattern[0]][2]
@@ -259,30 +256,16 @@ def quads(side, names):
                 side.wire(4, X_IF[out], y + TOP, column(0), y + TOP)
                 side.cut(VIA[3], X_IF[out], y + TOP)
 
-    # common-emitter lines: ce_p low at columns 0-1 and high at 2-3, ce_n the other way
-    for c in range(4):
+    # common-emitter lines, joined in pairs above the array
+    for c, half in enumerate(CE):
         x = column(c) + CE_LINE
-        side.wire(3, x, row(0) + TOP, x, Y_LINK_LOW)
-        side.wire(3, x, row(4) + TOP, x, row(7))
-        side.cut(VIA[3], x, Y_LINK_LOW)
-        if c >= 2:
-            side.cut(VIA[3], x, Y_LINK_HIGH)
-        else:
-            side.stack(x, Y_LINK_HOP, 3, 5)
-
-    # The two links cross mid-array, ce_p on Metal3 and Metal4, ce_n hops over on Metal5.
-    side.wire(4, column(0) + CE_LINE, Y_LINK_LOW, X_LINK_P, Y_LINK_LOW)
-    side.wire(3, X_LINK_P, Y_LINK_LOW, X_LINK_P, Y_LINK_HIGH)
-    side.cut(VIA[3], X_LINK_P, Y_LINK_LOW)
-    side.cut(VIA[3], X_LINK_P, Y_LINK_HIGH)
-    side.wire(4, X_LINK_P, Y_LINK_HIGH, column(3) + CE_LINE, Y_LINK_HIGH)
-    side.wire(4, column(3) + CE_LINE, Y_LINK_LOW, X_LINK_N, Y_LINK_LOW)
-    side.cut(VIA[3], X_LINK_N, Y_LINK_LOW)
-    side.wire(3, X_LINK_N, Y_LINK_LOW, X_LINK_N, Y_LINK_HOP)
-    side.stack(X_LINK_N, Y_LINK_HOP, 3, 5)
-    side.wire(5, X_LINK_N, Y_LINK_HOP, column(0) + CE_LINE, Y_LINK_HOP)
-    side.label(names["ce_p"], 3, column(0) + CE_LINE, row(0) + 3.0)
-    side.label(names["ce_n"], 3, column(2) + CE_LINE, row(0) + 3.0)
+        net = "ce_" + half
+        side.wire(3, x, row(0) + TOP, x, Y_CE[net])
+        side.cut(VIA[3], x, Y_CE[net])
+    for net, y in Y_CE.items():
+        ends = [column(c) + CE_LINE for c, half in enumerate(CE) if "ce_" + half == net]
+        side.wire(4, min(ends), y, max(ends), y)
+        side.label(names[net], 4, max(ends), y)
 
     # cg risers and IF risers
     side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(6) + CG_TRACK)
