@@ -136,8 +136,10 @@ X_CG    = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
 X_EDGE  = column(3) - COLUMN / 2
 X_IF    = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
 
-# LO risers on the spine, global x; each net sees the same crossings over both channels
-RISER = {"lol_p": -2.1, "lou_n": -0.7, "lou_p": 0.7, "lol_n": 2.1}
+# LO risers on the spine, global x. Each net sees the same crossings over both
+# channels, and the halves of a pair sit close, so that the ce lines of column
+# 0 see them alike.
+RISER = {"lol_p": -1.5, "lol_n": -0.9, "lou_n": 0.9, "lou_p": 1.5}
 
 # transconductor nets down the spine edge, channel x
 X_DOWN = {"rf_p": -0.5, "rf_n": -1.3, "eg_p": -2.1, "eg_n": -2.9}
