@@ -96,8 +96,8 @@ xcore  vdd 0 gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
 +      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n rusqa_core
 
 * cg tuning, as in the receiver
-xlcgi  cgi_p cgi_n ind l=45p f0=156.2e9
-xlcgq  cgq_p cgq_n ind l=45p f0=156.2e9
+xlcgi  cgi_p cgi_n ind l=35p f0=156.2e9
+xlcgq  cgq_p cgq_n ind l=35p f0=156.2e9
 
 xifi   vdd 0 ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
 xifq   vdd 0 ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf

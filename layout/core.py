@@ -122,45 +122,54 @@ Y_ARRAY = 24.0 + 2 * ROW_PITCH
 Y_BIAS  = Y_RES + 4.0
 
 # track offsets from a cell's origin
-LO_TRACK       = (-0.6, -1.68)         # two LO tracks a row, evenly above and below the base pin
-CG_TRACK       = -3.14
-NEAR, FAR      = -1.14, -1.94          # RF pair
-LOW_TRACK      = -2.74                 # eg_p
-HIGH_TRACK     = {-1: 2.3, -2: 3.3}    # eg_n, clear of the cg tracks
-TOP, TOP_SHIFT = 1.13, 1.93            # collectors
+LO_TRACK       = -0.6                  # one LO net a row, just under the emitters
+CG_TRACK       = (-2.34, -3.14)        # two cg nets a lower row
+NEAR           = -1.14                 # base pin
+
+# transconductor tracks under each row, the pair order swapped between rows
+GM_TRACK = {-1: {"rf_p": -1.14, "rf_n": -1.94, "eg_p": -2.74, "eg_n": -3.54},
+            -2: {"rf_n": -1.14, "rf_p": -1.94, "eg_n": -2.74, "eg_p": -3.54}}
+TOP, TOP_SHIFT = 1.13, 1.93            # collectors, and the two IF nets of an upper row
 
 # common-emitter lines, one per column, joined above the array
 CE_LINE = -1.5
-Y_CE    = {"ce_n": row(7) + 2.3, "ce_p": row(7) + 3.1}
+Y_CE    = {"ce_n": row(7) + 2.7, "ce_p": row(7) + 3.5}
 X_CG    = {"cg_p": column(0) - COLUMN / 2, "cg_n": column(2) - COLUMN / 2}
 X_EDGE  = column(3) - COLUMN / 2
 X_IF    = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
+X_SHIELD, Y_SHIELD = -SPINE - 0.35, row(7) + 1.0
+X_LO    = column(3) + CE_LINE - 0.7    # LO tracks reach past the outer column's lines
 
 # LO risers on the spine, global x. Each net sees the same crossings over both
-# channels, and the halves of a pair sit close, so that the ce lines of column
-# 0 see them alike.
-RISER = {"lol_p": -1.5, "lol_n": -0.9, "lou_n": 0.9, "lou_p": 1.5}
+# channels. The halves of a pair sit close, and the nearer half of each pair
+# is the one whose coupling to the ce lines of column 0 cancels the other
+# pair's in the IF offset.
+RISER = {"lol_p": -1.5, "lol_n": -0.9, "lou_p": 0.9, "lou_n": 1.5}
 
 # transconductor nets down the spine edge, channel x
 X_DOWN = {"rf_p": -0.5, "rf_n": -1.3, "eg_p": -2.1, "eg_n": -2.9}
 
-BLOCK = {net: row(-2) + CELL_BOTTOM - 0.6 - i * PITCH
+BLOCK = {net: row(-2) + CELL_BOTTOM - 0.9 - i * PITCH
          for i, net in enumerate(("eg_p", "eg_n", "rf_p", "rf_n", "ibias", "em"))}
 IF = [row(7) + CELL_TOP + 0.5 + i * PITCH for i in range(2)]
 Y_LOAD = IF[1] + 1.9
 Y_VDD  = Y_LOAD + 7.6
 
-# Columns 0 and 3 hold the ce_p switches and columns 1 and 2 the ce_n ones, so
-# that every switch's four cells share the array centre and each row has one
-# cg or IF net. Each row's two LO nets take the tracks above and below the
-# base pins in turn, so that every ce line meets both halves of each LO pair
-# on both tracks.
-LOWER = ["abba", "cddc", "cddc", "abba"]
-UPPER = ["acca", "bddb", "bddb", "acca"]
-FIRST = {0: "lol_p", 2: "lol_n", 4: "lol_p", 6: "lol_n",
-         1: "lou_p", 3: "lou_n", 5: "lou_p", 7: "lou_n"}
-GM    = {-1: "ppnn", -2: "nnpp"}
+# Columns 0 and 3 hold the ce_p switches and columns 1 and 2 the ce_n ones.
+# Each row has one LO net, so the two halves of a pair never run side by side,
+# and rows with the other half of the pair repeat the same drawing. Every
+# switch's four cells share the array centre.
+LOWER = ["adda", "cbbc", "cbbc", "adda"]
+UPPER = ["adda", "bccb", "bccb", "adda"]
 CE    = "pnnp"
+
+# The net of columns 0 and 3 takes the upper of a row's two cg or IF tracks in
+# the lower half of the array and the other one above, so that each LO net
+# meets both tracks.
+def outer_first(k):
+    return k < 4
+
+GM    = {-1: "ppnn", -2: "nnpp"}
 
 # collector, base, emitter of each switch
 LOWER_NETS = {"a": ("ce_p", "lol_p", "cg_p"), "b": ("ce_n", "lol_n", "cg_p"),
@@ -228,41 +237,45 @@ def quads(side, names):
     for r in range(4):
         for k, pattern, nets in ((2 * r, LOWER[r], LOWER_NETS), (2 * r + 1, UPPER[r], UPPER_NETS)):
             y = row(k)
-            first = FIRST[k]
-            track = {}
+            lower = k % 2 == 0
+            lo = nets[pattern[0]][1]
+            node = 2 if lower else 0
+            outer, inner = nets[pattern[0]][node], nets[pattern[1]][node]
+            levels = CG_TRACK if lower else (TOP, TOP_SHIFT)
+            level = dict(zip((outer, inner) if outer_first(k) else (inner, outer), levels))
             for c, switch in enumerate(pattern):
                 x = column(c)
-                base = nets[switch][1]
-                track[base] = y + LO_TRACK[0 if base == first else 1]
+                net = nets[switch][node]
                 hbt(side, x, y)
-                stub(side, x + PIN_B[0], y + PIN_B[1], track[base])
-                if k % 2 == 0:
-                    stub(side, x + PIN_E[0], y, y + CG_TRACK)
+                stub(side, x + PIN_B[0], y + PIN_B[1], y + LO_TRACK)
+                if lower:
+                    stub(side, x + PIN_E[0], y, y + level[net])
                     side.wire(3, x + CE_LINE, y + TOP, x, y + TOP)
                 else:
-                    side.cut(VIA[3], x, y + TOP)
+                    if level[net] == TOP:
+                        side.cut(VIA[3], x, y + TOP)
+                    else:
+                        stub(side, x, y + TOP, y + TOP_SHIFT)
                     side.wire(3, x + CE_LINE, y, x + PIN_E[0], y)
 
-            # both LO tracks run the whole row to the spine
-            for net, level in track.items():
-                side.wire(4, column(3) + PIN_B[0], level, riser(side, net), level)
-                if not side.mirror:
-                    LO_TRACKS[net].append(level)
+            side.wire(4, X_LO, y + LO_TRACK, riser(side, lo), y + LO_TRACK)
+            if not side.mirror:
+                LO_TRACKS[lo].append(y + LO_TRACK)
 
-            if k % 2 == 0:
-                cg = nets[pattern[0]][2]
-                side.wire(4, column(3) + PIN_E[0], y + CG_TRACK, column(0) + PIN_E[0], y + CG_TRACK)
-                side.cut(VIA[3], X_CG[cg], y + CG_TRACK)
-            else:
-                out = nets[pattern[0]][0]
-                side.wire(4, X_IF[out], y + TOP, column(0), y + TOP)
-                side.cut(VIA[3], X_IF[out], y + TOP)
+            # both cg or IF tracks span the row and its risers
+            for net, offset in level.items():
+                if lower:
+                    side.wire(4, column(3) + PIN_E[0], y + offset, column(0) + PIN_E[0], y + offset)
+                    side.cut(VIA[3], X_CG[net], y + offset)
+                else:
+                    side.wire(4, X_IF["if_n"], y + offset, column(0), y + offset)
+                    side.cut(VIA[3], X_IF[net], y + offset)
 
     # common-emitter lines, joined in pairs above the array
     for c, half in enumerate(CE):
         x = column(c) + CE_LINE
         net = "ce_" + half
-        side.wire(3, x, row(0) + TOP, x, Y_CE[net])
+        side.wire(3, x, row(0) - 1.5, x, Y_CE[net])
         side.cut(VIA[3], x, Y_CE[net])
     for net, y in Y_CE.items():
         ends = [column(c) + CE_LINE for c, half in enumerate(CE) if "ce_" + half == net]
@@ -270,12 +283,14 @@ def quads(side, names):
         side.label(names[net], 4, max(ends), y)
 
     # cg risers and IF risers
-    side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(6) + CG_TRACK)
-    side.wire(3, X_CG["cg_n"], row(-2) + TOP, X_CG["cg_n"], row(4) + CG_TRACK)
-    side.label(names["cg_p"], 3, X_CG["cg_p"], row(0) + CG_TRACK)
-    side.label(names["cg_n"], 3, X_CG["cg_n"], row(0) + CG_TRACK)
+    # Every ce line and cg riser runs past the LO tracks of the end rows, so that
+    # both halves of each LO pair cross it equally often.
+    side.wire(3, X_CG["cg_p"], row(-2) + TOP_SHIFT, X_CG["cg_p"], row(7) + 0.5)
+    side.wire(3, X_CG["cg_n"], row(-2) + TOP, X_CG["cg_n"], row(7) + 0.5)
+    side.label(names["cg_p"], 3, X_CG["cg_p"], row(0) + CG_TRACK[1])
+    side.label(names["cg_n"], 3, X_CG["cg_n"], row(0) + CG_TRACK[1])
     side.wire(3, X_IF["if_p"], row(1) + TOP, X_IF["if_p"], IF[0])
-    side.wire(3, X_IF["if_n"], row(3) + TOP, X_IF["if_n"], IF[1])
+    side.wire(3, X_IF["if_n"], row(1) + TOP, X_IF["if_n"], IF[1])
     side.cut(VIA[3], X_IF["if_p"], IF[0])
     side.cut(VIA[3], X_IF["if_n"], IF[1])
 
@@ -286,12 +301,12 @@ def transconductor(side):
         for c, half in enumerate(pattern):
             x = column(c)
             hbt(side, x, y)
-            if half == "p":
+            tracks = GM_TRACK[k]
+            if tracks["rf_" + half] == NEAR:
                 side.cut(VIA[3], x + PIN_B[0], y + NEAR)
-                stub(side, x + PIN_E[0], y, y + LOW_TRACK)
             else:
-                stub(side, x + PIN_B[0], y + NEAR, y + FAR)
-                stub(side, x + PIN_E[0], y, y + HIGH_TRACK[k])
+                stub(side, x + PIN_B[0], y + NEAR, y + tracks["rf_" + half])
+            stub(side, x + PIN_E[0], y, y + tracks["eg_" + half])
             if k == -2 and half == "p":
                 stub(side, x, y + TOP, y + TOP_SHIFT)
             else:
@@ -310,12 +325,12 @@ def transconductor(side):
             side.cut(VIA[3], X_CG["cg_p"], y + TOP_SHIFT)
 
         # bases and emitters down the spine edge
-        for net, offset in (("rf_p", NEAR), ("rf_n", FAR), ("eg_p", LOW_TRACK), ("eg_n", HIGH_TRACK[k])):
+        for net, offset in GM_TRACK[k].items():
             side.wire(4, column(3) + PIN_B[0] if net.startswith("rf") else column(3) + PIN_E[0], y + offset,
                       X_DOWN[net], y + offset)
             side.cut(VIA[3], X_DOWN[net], y + offset)
     for net, x in X_DOWN.items():
-        side.wire(3, x, row(-1) + (HIGH_TRACK[-1] if net == "eg_n" else LOW_TRACK if net == "eg_p" else NEAR), x, BLOCK[net])
+        side.wire(3, x, row(-1) + GM_TRACK[-1][net], x, BLOCK[net])
         side.cut(VIA[3], x, BLOCK[net])
 
 
@@ -410,6 +425,15 @@ def channel(side, names):
         side.place(tap, x - 0.5, Y_GND - 0.5)
         side.stack(x, Y_GND, 1, 4)
 
+    # Grounded Metal3 and Metal5 lines between the spine and column 0 keep the
+    # LO risers off the ce lines, which would otherwise see the nearer half of
+    # each pair more.
+    side.wire(3, X_SHIELD, Y_GND, X_SHIELD, Y_SHIELD)
+    side.cut(VIA[3], X_SHIELD, Y_GND)
+    side.wire(5, X_SHIELD, row(0) - 4.3, X_SHIELD, Y_SHIELD)
+    for y in (row(0) - 4.3, Y_SHIELD):
+        side.stack(X_SHIELD, y, 3, 5)
+
 
 I_NAMES = dict(rf_p="rfi_p", rf_n="rfi_n", ibias="igm_i", if_p="ifi_p", if_n="ifi_n", ce_p="cei_p", ce_n="cei_n",
                cg_p="cgi_p", cg_n="cgi_n")
@@ -422,10 +446,12 @@ channel(Side(True), Q_NAMES)
 # LO spine
 # ------------------------------------------------------------------------------
 
+# Both risers of a pair span the same rows, so that the halves load alike.
 spine = Side(False)
 for net, x in RISER.items():
     ys = LO_TRACKS[net]
-    spine.wire(5, x, min(ys), x, max(ys))
+    pair = LO_TRACKS[net[:-1] + ("n" if net.endswith("p") else "p")]
+    spine.wire(5, x, min(ys + pair), x, max(ys + pair))
     for y in ys:
         spine.cut(VIA[4], x, y)
     spine.label(net, 4, x, min(ys))

@@ -32,8 +32,8 @@ xcore  vdd gnd gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
 * cg tuning
 * Each inductor resonates its channel's cg pair at the RF. It carries no DC
 * and no common mode, so the cg bias and the 2 LO current are untouched.
-xlcgi  cgi_p cgi_n ind l=45p f0=156.2e9
-xlcgq  cgq_p cgq_n ind l=45p f0=156.2e9
+xlcgi  cgi_p cgi_n ind l=35p f0=156.2e9
+xlcgq  cgq_p cgq_n ind l=35p f0=156.2e9
 
 * IF followers
 xifi   vdd gnd ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
