@@ -124,6 +124,7 @@ Y_BIAS  = Y_RES + 4.0
 # track offsets from a cell's origin
 LO_TRACK       = -0.6                  # one LO net a row, just under the emitters
 CG_TRACK       = (-2.34, -3.14)        # two cg nets a lower row
+CG_SHIELD      = -4.2
 NEAR           = -1.14                 # base pin
 
 # transconductor tracks under each row, the pair order swapped between rows
@@ -170,6 +171,7 @@ def outer_first(k):
     return k < 4
 
 GM    = {-1: "ppnn", -2: "nnpp"}
+SHIFTED = {-1: "n", -2: "p"}
 
 # collector, base, emitter of each switch
 LOWER_NETS = {"a": ("ce_p", "lol_p", "cg_p"), "b": ("ce_n", "lol_n", "cg_p"),
@@ -262,6 +264,13 @@ def quads(side, names):
             if not side.mirror:
                 LO_TRACKS[lo].append(y + LO_TRACK)
 
+            # A grounded Metal4 line under each lower row keeps its cg tracks
+            # off the IF or cg wires of the row below, which would load one cg
+            # net more than the other.
+            if lower:
+                side.wire(4, X_LO, y + CG_SHIELD, X_SHIELD, y + CG_SHIELD)
+                side.cut(VIA[3], X_SHIELD, y + CG_SHIELD)
+
             # both cg or IF tracks span the row and its risers
             for net, offset in level.items():
                 if lower:
@@ -307,17 +316,18 @@ def transconductor(side):
             else:
                 stub(side, x + PIN_B[0], y + NEAR, y + tracks["rf_" + half])
             stub(side, x + PIN_E[0], y, y + tracks["eg_" + half])
-            if k == -2 and half == "p":
+            if half == SHIFTED[k]:
                 stub(side, x, y + TOP, y + TOP_SHIFT)
             else:
                 side.cut(VIA[3], x, y + TOP)
 
-        # collectors to the cg risers
+        # collectors to the cg risers, each net shifted up in one row so that
+        # both see the same surroundings
         if k == -1:
             side.wire(4, column(1), y + TOP, column(0), y + TOP)
-            side.wire(4, column(3), y + TOP, column(2), y + TOP)
+            side.wire(4, column(3), y + TOP_SHIFT, column(2), y + TOP_SHIFT)
             side.cut(VIA[3], X_CG["cg_p"], y + TOP)
-            side.cut(VIA[3], X_CG["cg_n"], y + TOP)
+            side.cut(VIA[3], X_CG["cg_n"], y + TOP_SHIFT)
         else:
             side.wire(4, X_CG["cg_n"], y + TOP, column(0), y + TOP)
             side.wire(4, column(3), y + TOP_SHIFT, X_CG["cg_p"], y + TOP_SHIFT)
@@ -332,6 +342,7 @@ def transconductor(side):
     for net, x in X_DOWN.items():
         side.wire(3, x, row(-1) + GM_TRACK[-1][net], x, BLOCK[net])
         side.cut(VIA[3], x, BLOCK[net])
+
 
 
 def bias(side, names):
