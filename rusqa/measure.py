@@ -76,15 +76,28 @@ def fitted_phasor(time, value, freq, start, stop):
     of periods of any faster tone (the LO), it also cancels that tone.
     The phase convention is that of phasor.
     """
+    return fitted_terms(time, value, freq, start, stop)[1]
+
+
+def fitted_terms(time, value, freq, start, stop, drift=False):
+    """Offset and complex amplitude at freq from the fit of fitted_phasor.
+
+    With drift, the fit also holds a straight line in time (centred on the
+    window), so a level that is still settling does not leak into the tone.
+    The offset is then the level at the window's centre.
+    """
     if freq <= 0 or not stop > start:
         raise MeasureError("fitted phasor needs a positive frequency and a window")
     time, value = window_trace(time, value, start, stop)
     grid = np.linspace(start, stop, 200001)
     sample = np.interp(grid, time, value)
     angle = 2 * math.pi * freq * grid
-    basis = np.column_stack([np.ones_like(grid), np.cos(angle), np.sin(angle)])
-    (_, a, b), *_ = np.linalg.lstsq(basis, sample, rcond=None)
-    return complex(a, -b)
+    columns = [np.ones_like(grid), np.cos(angle), np.sin(angle)]
+    if drift:
+        columns.append((grid - (start + stop) / 2) / (stop - start))
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), sample, rcond=None)
+    offset, a, b = solution[:3]
+    return float(offset), complex(a, -b)
 
 
 def average(time, value, start, stop):

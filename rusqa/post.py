@@ -53,7 +53,8 @@ def mixer(folder):
     time, traces = measure.read_columns(Path(folder, "mixer.txt"), 12)
     if_i, if_q, lo_lower, lo_upper, idd, ilo, vdd, vlo, *drops = traces
     start, stop = window(time)
-    phasor_i, phasor_q = if_phasor(time, if_i), if_phasor(time, if_q)
+    offset_i, phasor_i = measure.fitted_terms(time, if_i, measure.IF_HZ, start, stop)
+    offset_q, phasor_q = measure.fitted_terms(time, if_q, measure.IF_HZ, start, stop)
     imbalance, phase_error = measure.iq_errors(phasor_i, phasor_q)
 
     def mean(trace):
@@ -69,6 +70,7 @@ def mixer(folder):
         "load_drop_min_v": min(mean(drop) for drop in drops),
         "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=periods)) / 2,
         "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=periods)) / 2,
+        "offset_nominal_mv": 1e3 * measure.worst_magnitude([offset_i, offset_q]),
     }
 
 
@@ -128,6 +130,50 @@ def settle(folder):
             phasor = measure.fitted_phasor(time, trace, measure.IF_HZ, stop - measure.WINDOW_S, stop)
             figures[f"cg_{channel}_{tag}_db"] = measure.gain_db(phasor)
     figures["settle_shift_db"] = max(abs(figures[f"cg_{c}_long_db"] - figures[f"cg_{c}_short_db"]) for c in "iq")
+    return figures
+
+
+def iq_figures(time, traces, start, stop, drift=False):
+    """Gains, imbalance and phase error of the I and Q traces fitted over start to stop."""
+    phasors = [measure.fitted_terms(time, trace, measure.IF_HZ, start, stop, drift)[1] for trace in traces]
+    imbalance, phase_error = measure.iq_errors(*phasors)
+    return {"cg_i_db": measure.gain_db(phasors[0]), "cg_q_db": measure.gain_db(phasors[1]),
+            "gain_imbalance_db": imbalance, "phase_error_deg": phase_error}
+
+
+WINDOW_LIMITS = {"cg_i_db": 0.1, "cg_q_db": 0.1, "gain_imbalance_db": 0.05, "phase_error_deg": 0.3}
+
+
+def window_check(folder):
+    """The mixer bench's IF window, with and without a drift term, against the last whole IF period.
+
+    Each figure is printed as read in the bench's window (short), with a
+    drift term in the same window (drift) and over the whole IF period that
+    ends the run (whole). The shifts are the short and drift readings less
+    the whole one, and window_worst_ratio is the largest shift of the short
+    reading over its tolerance.
+    """
+    time, traces = measure.read_columns(Path(folder, "window.txt"), 2)
+    stop = float(time[-1])
+    readings = {
+        "short": iq_figures(time, traces, measure.SETTLE_S, measure.SETTLE_S + measure.WINDOW_S),
+        "drift": iq_figures(time, traces, measure.SETTLE_S, measure.SETTLE_S + measure.WINDOW_S, drift=True),
+        "whole": iq_figures(time, traces, stop - 1 / measure.IF_HZ, stop),
+    }
+    if stop - 1 / measure.IF_HZ < measure.SETTLE_S + measure.WINDOW_S:
+        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a whole IF period after the bench's window")
+    figures = {}
+    for tag, reading in readings.items():
+        for name, value in reading.items():
+            figures[f"{tag}_{name}"] = value
+    ratios = []
+    for tag in ("short", "drift"):
+        for name, tolerance in WINDOW_LIMITS.items():
+            shift = readings[tag][name] - readings["whole"][name]
+            figures[f"{tag}_shift_{name}"] = shift
+            if tag == "short":
+                ratios.append(abs(shift) / tolerance)
+    figures["window_worst_ratio"] = max(ratios)
     return figures
 
 
@@ -201,7 +247,7 @@ def core(folder):
     return figures
 
 
-KINDS = {"core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+KINDS = {"window": window_check, "core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):

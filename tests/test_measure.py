@@ -80,6 +80,25 @@ def test_fitted_phasor_agrees_with_full_period():
     assert abs(fitted - full) < 1e-6
 
 
+def test_fitted_terms_offset_and_sign():
+    time, value = trace(3e-3, 40, stop=4e-9, step=0.2e-12)
+    offset, result = measure.fitted_terms(time, value - 0.5 - 4e-3, IF, 1.2e-9, 1.2e-9 + 130 / measure.LO_HZ)
+    assert offset == pytest.approx(-4e-3, abs=2e-5)
+    assert abs(result) == pytest.approx(3e-3, rel=2e-3)
+
+
+def test_fitted_terms_drift_removes_a_ramp():
+    time, value = trace(3e-3, 40, stop=4e-9, step=0.2e-12)
+    ramp = 2e-3 * (time - 2e-9) / 1e-9
+    start, stop = 1.2e-9, 1.2e-9 + 130 / measure.LO_HZ
+    offset, result = measure.fitted_terms(time, value + ramp, IF, start, stop, drift=True)
+    assert abs(result) == pytest.approx(3e-3, rel=2e-3)
+    assert math.degrees(np.angle(result)) == pytest.approx(40, abs=0.2)
+    assert offset == pytest.approx(0.5 + 2e-3 * ((start + stop) / 2 - 2e-9) / 1e-9, abs=2e-5)
+    _, plain = measure.fitted_terms(time, value + ramp, IF, start, stop)
+    assert abs(abs(plain) - 3e-3) > 1e-4
+
+
 def test_fitted_phasor_bad_input_fails():
     time, value = trace(1e-3, 0, stop=4e-9)
     with pytest.raises(MeasureError):

@@ -44,12 +44,12 @@ def write_columns(path, time, traces):
     np.savetxt(path, data)
 
 
-def mixer_traces(swap=False):
+def mixer_traces(swap=False, offsets=(0.0, 0.0)):
     time = np.arange(1.5e-9, 4e-9 + 1e-16, 0.1e-12)
     angle = 2 * math.pi * measure.IF_HZ * time
     lo = 2 * math.pi * measure.LO_HZ * time
-    strong = 2 * measure.RF_PEAK_V * np.cos(angle + math.radians(40))
-    weak = measure.RF_PEAK_V * np.cos(angle + math.radians(-53))
+    strong = 2 * measure.RF_PEAK_V * np.cos(angle + math.radians(40)) + offsets[0]
+    weak = measure.RF_PEAK_V * np.cos(angle + math.radians(-53)) + offsets[1]
     flat = np.ones_like(time)
     drops = [0.5 * flat, 0.45 * flat, 0.52 * flat, 0.49 * flat]
     channels = [weak, strong] if swap else [strong, weak]
@@ -72,6 +72,36 @@ def test_mixer_known_answers(tmp_path, swap):
     assert figures["load_drop_min_v"] == pytest.approx(0.45, rel=1e-9)
     assert figures["lo_swing_lower_v"] == pytest.approx(0.4, rel=1e-3)
     assert figures["lo_swing_upper_v"] == pytest.approx(0.38, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mixer_nominal_offset_worse_channel(tmp_path, swap):
+    time, traces = mixer_traces(swap, offsets=(2.5e-3, -5.8e-3))
+    write_columns(tmp_path / "mixer.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
+    figures = post.mixer(tmp_path)
+    assert figures["offset_nominal_mv"] == pytest.approx(5.8, abs=0.02)
+    assert figures["cg_i_db" if not swap else "cg_q_db"] == pytest.approx(6.0206, abs=0.01)
+
+
+def test_mixer_nominal_offset_zero_and_single_channel(tmp_path):
+    time, traces = mixer_traces()
+    write_columns(tmp_path / "mixer.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
+    assert post.mixer(tmp_path)["offset_nominal_mv"] == pytest.approx(0.0, abs=0.02)
+    time, traces = mixer_traces(offsets=(0.0, 1.2e-3))
+    write_columns(tmp_path / "mixer.txt", time, traces)
+    assert post.mixer(tmp_path)["offset_nominal_mv"] == pytest.approx(1.2, abs=0.02)
+
+
+def test_mixer_garbled_waveform_fails(tmp_path):
+    write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
+    (tmp_path / "mixer.txt").write_text("1e-9 " + " ".join(["0.1"] * 23) + "\n2e-9 nan" + " 0.1" * 22 + "\n")
+    with pytest.raises(MeasureError):
+        post.mixer(tmp_path)
+    (tmp_path / "mixer.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.mixer(tmp_path)
 
 
 def test_mixer_gain_follows_input_power(tmp_path):
@@ -206,3 +236,48 @@ def test_core_missing_cell_or_netlist_fails(tmp_path):
     write_cells(tmp_path, CORE_NETLIST.replace("rusqa_core", "rusqa_other"))
     with pytest.raises(MeasureError):
         post.core(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# IF window check
+# ------------------------------------------------------------------------------
+
+def window_traces(settling=0.0, stop=8e-9):
+    """I and Q of 2 and 1 times the RF reference, Q lagging by 93 degrees, with a decaying step on I."""
+    time = np.arange(0.0, stop + 1e-16, 0.2e-12)
+    angle = 2 * math.pi * measure.IF_HZ * time
+    tail = settling * np.exp(-time / 0.4e-9)
+    strong = 2 * measure.RF_PEAK_V * np.cos(angle + math.radians(40)) + tail + 1e-3
+    weak = measure.RF_PEAK_V * np.cos(angle + math.radians(40 - 93))
+    return time, [strong, weak]
+
+
+def test_window_settled_run_agrees(tmp_path):
+    time, traces = window_traces()
+    write_columns(tmp_path / "window.txt", time, traces)
+    figures = post.window_check(tmp_path)
+    for tag in ("short", "drift", "whole"):
+        assert figures[f"{tag}_cg_i_db"] == pytest.approx(6.0206, abs=0.01)
+        assert figures[f"{tag}_cg_q_db"] == pytest.approx(0.0, abs=0.01)
+        assert figures[f"{tag}_gain_imbalance_db"] == pytest.approx(6.0206, abs=0.01)
+        assert figures[f"{tag}_phase_error_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["window_worst_ratio"] < 0.2
+
+
+def test_window_settling_step_shows_in_short_reading(tmp_path):
+    time, traces = window_traces(settling=0.05)
+    write_columns(tmp_path / "window.txt", time, traces)
+    figures = post.window_check(tmp_path)
+    assert figures["whole_cg_i_db"] == pytest.approx(6.0206, abs=0.01)
+    assert abs(figures["short_shift_cg_i_db"]) > 0.1
+    assert figures["window_worst_ratio"] > 1
+
+
+def test_window_short_run_or_missing_file_fails(tmp_path):
+    time, traces = window_traces(stop=6e-9)
+    write_columns(tmp_path / "window.txt", time, traces)
+    with pytest.raises(MeasureError):
+        post.window_check(tmp_path)
+    (tmp_path / "window.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.window_check(tmp_path)
