@@ -333,7 +333,10 @@ a design target of 3 dB at the worst corner. Raising the LO swing there from
 --at vlo=1.235 --at temp=125``). ss_cold reaches 5.4 dB with 0.26 V of
 swing, so most of the 4.6 dB lost at ss_hot does not come from the LO drive.
 It points to the core at 125 C and wcs (the transconductor's roll-off at
-156 GHz and the common-emitter pole). Not fixed. The row of 0 dB is met.
+156 GHz and the common-emitter pole). Not fixed. These figures are of the
+schematic core. On the drawn core the clean-clone sign-off run of
+2026-12-20 reads -3.17 dB (I) and -2.67 dB (Q) at ss_hot, so the row of
+0 dB is unmet there and stands on the pending list.
 
 1.14 Upper-quad Vcb at the highest LO trim code
 -----------------------------------------------
@@ -344,10 +347,13 @@ ff_cold, 3.135 V and -40 C (3 ns, stress read over the last 1 ns) gave
 -0.306 V on the upper quad, with 0.486 V of LO a side at the lower quads,
 where the default code gives -0.285 V in the same short run and -0.275 V in
 the mixer bench. Cause: the code raises the swing at ff_cold by about 5 %,
-and the upper-quad Vcb follows the swing one for one. The row is run at the
-default code only, so it stays met, but code 11 has no margin at ff_cold.
-At the top rails (3.465 V, 1.365 V) the same copy of the mixer bench gave
-1.398 V highest Vce at ff_cold, within the 1.5 V row.
+and the upper-quad Vcb follows the swing one for one. At the top rails
+(3.465 V, 1.365 V) the same copy of the mixer bench gave 1.398 V highest
+Vce at ff_cold. These runs were made on the schematic core. On the drawn
+core the default code already misses both rows at ff_cold, with -0.530 V
+upper-quad Vcb at 3.135 V and -40 C and 1.529 V highest Vce at the top
+rails (clean-clone sign-off run, 2026-12-20), and both stand on the pending
+list (section 1.22).
 
 1.15 CI beyond its processor budget
 -----------------------------------

@@ -22,6 +22,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
 EXTRACTED_CORE = re.compile(r"(?m)^\* rusqa_core, extracted by ")
+NOISE_FIGURES = ("nf_dsb_i_db", "nf_dsb_q_db", "cg_held_i_db", "cg_held_q_db")
+ESTIMATES = {"nf_dsb": "estimate, both readings in section 4"}
 AGREE_FIGURES = ("cg_error_db", "model_cg_i_db", "model_cg_q_db", "mixer_cg_i_db", "mixer_cg_q_db")
 STRESS_ROWS = ("vce_max", "load_drop", "vcb_upper", "core_load_drop")
 LEAVE_OUT = ("model", "compression", "rfsweep", "phase")
@@ -362,6 +364,8 @@ class Result:
         words = entry.state
         if entry.state != "met" and self.pending:
             words += ", pending"
+        if entry.value is not None and self.row.name in ESTIMATES:
+            words += ", " + ESTIMATES[self.row.name]
         return "stretch, " + words if self.row.stretch else words
 
 
@@ -933,6 +937,50 @@ def agreement(inputs):
             list_table(["Corner", "Model I (dB)", "Model Q (dB)", "Transistors I (dB)", "Transistors Q (dB)", "Error (dB)"], rows)]
 
 
+NOISE_CAVEAT = """
+The DSB noise figure (nf_dsb) is an estimate, because ngspice has no
+periodic noise analysis. The quad bases are held at fixed LO phases, and a
+noise run at 200 MHz at each phase gives the added IF noise and the gain
+from the RF source. That held-LO gain takes the match, transconductor and
+quads at 200 MHz, where neither the ce pole nor the switching time at
+78 GHz costs gain, so it stands well above the mixer bench's gain and the
+estimate is optimistic. The same added noise read through the mixer
+bench's gain is pessimistic. Neither reading counts the LO buffers' noise,
+so neither is a bound, and the row is judged on the estimate.
+"""
+
+
+def through_mixer_db(nf_db, held_db, mixer_db):
+    """Noise figure of the estimate's added noise referred through the mixer bench's gain instead of the held-LO gain."""
+    added = 10 ** (nf_db / 10) - 1
+    if not added >= 0:
+        raise DatasheetError(f"a noise figure of {nf_db} dB is below 0 dB")
+    return 10 * math.log10(1 + added * 10 ** ((held_db - mixer_db) / 10))
+
+
+def noise_readings(inputs):
+    result = inputs.run.results.get("nf_dsb")
+    if result is None or not result.measured:
+        return []
+    rows = []
+    for entry in result.entries:
+        if entry.value is None:
+            continue
+        figures = figures_in(inputs.run.folder / "spec" / result.row.bench / entry.corner, NOISE_FIGURES)
+        mixer = [inputs.run.value(name, entry.corner) for name in ("cg_i", "cg_q")]
+        through = [through_mixer_db(figures[f"nf_dsb_{channel}_db"], figures[f"cg_held_{channel}_db"], gain)
+                   for channel, gain in zip("iq", mixer)]
+        rows.append((entry.corner, show(entry.value),
+                     f"{show(figures['cg_held_i_db'])} / {show(figures['cg_held_q_db'])}",
+                     f"{show(mixer[0])} / {show(mixer[1])}", f"{show(through[0])} / {show(through[1])}",
+                     show(max(through))))
+    return [paragraph(NOISE_CAVEAT),
+            f"Both readings of the noise figure are given below at every corner ({result.source}, run "
+            f"{result.run.label}). Gains are I / Q.",
+            list_table(["Corner", "nf_dsb, estimate (dB)", "Held-LO gain (dB)", "Mixer gain (dB)",
+                        "Through the mixer's gain (dB)", "Worse channel (dB)"], rows)]
+
+
 def section_electrical(inputs):
     results = [*inputs.run.results.values(), *(inputs.core.results.values() if inputs.core else [])]
     text = [
@@ -957,7 +1005,7 @@ def section_electrical(inputs):
     if missed := open_rows(results):
         text += ["The rows that are not met everywhere, or not measured, are given below with the reason "
                  "recorded for each.", list_table(["Row", "State", "Reason"], missed, [16, 18, 66])]
-    return join_blocks(text + agreement(inputs))
+    return join_blocks(text + noise_readings(inputs) + agreement(inputs))
 
 
 def section_stress(inputs):

@@ -22,7 +22,7 @@ MET = {
     "cg_i_typ": 3.28, "cg_q_typ": 3.58, "cg_i": 2.43, "cg_q": 2.87, "inphase_rejection": 34.6,
     "iq_gain_imbalance": 0.30, "iq_phase_error": 1.67, "if_offset": 8.0, "p1db": -21.0, "power": 92.8,
     "startup": 0.0001, "ref_stability": 10.2, "vce_max": 1.33, "load_drop": 0.454, "vcb_upper": -0.217,
-    "model_agreement": 0.4, "core_load_drop": 0.4315,
+    "model_agreement": 0.4, "core_load_drop": 0.4315, "nf_dsb": 4.38,
 }
 
 MIN_ROW = Row("gain", unit="dB", minimum=3.0)
@@ -493,3 +493,66 @@ def test_datasheet_unknown_leave_out_fails(inputs):
 def test_escape_keeps_run_text_literal():
     assert datasheet.escape("smallest -20 log|T| of the loop") == r"smallest -20 log\|T\| of the loop"
     assert datasheet.escape("cg_i_typ and vdd_ *hot*") == r"cg_i_typ and vdd\_ \*hot\*"
+
+
+# ------------------------------------------------------------------------------
+# Noise row
+# ------------------------------------------------------------------------------
+
+def test_noise_through_mixer_known_answer():
+    assert datasheet.through_mixer_db(4.38, 18.27, 3.28) == pytest.approx(17.48, abs=0.01)
+    assert datasheet.through_mixer_db(4.38, 18.27, 18.27) == pytest.approx(4.38, abs=1e-9)
+    assert datasheet.through_mixer_db(4.38, 15.27, 18.27) < 4.38
+    with pytest.raises(DatasheetError):
+        datasheet.through_mixer_db(-1.0, 18.0, 3.0)
+
+
+def write_noise(run, figures):
+    for corner, (nf_i, nf_q, held_i, held_q) in figures.items():
+        folder = run / "spec" / "noise" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "post.log").write_text(f"nf_dsb_i_db = {nf_i}\nnf_dsb_q_db = {nf_q}\n"
+                                         f"cg_held_i_db = {held_i}\ncg_held_q_db = {held_q}\n")
+
+
+@pytest.fixture
+def noise_inputs(inputs, tmp_path):
+    run = write_run(tmp_path / "runs" / "noise" / "rusqa", "rusqa", not_measured=())
+    write_model(run)
+    inputs["run"] = run
+    # I worse at tt, Q worse at ss_hot; the mixer gains are 2.43 / 2.87 dB at every corner
+    figures = {corner: (4.38, 4.38, 18.27, 18.27) for corner in ("ss_cold", "ff_cold", "ff_hot")}
+    figures["tt"] = (4.38, 4.0, 18.27, 17.27)
+    figures["ss_hot"] = (5.0, 5.99, 16.0, 16.69)
+    write_noise(run, figures)
+    return inputs
+
+
+def test_noise_row_carries_caveat_and_both_readings(noise_inputs):
+    assert datasheet.main(arguments(noise_inputs)) == 0
+    text = noise_inputs["out"].read_text()
+    assert "stretch, met, estimate, both readings in section 4" in text
+    assert "so neither is a bound" in " ".join(text.split())
+    block = text[text.index("Both readings of the noise figure"):]
+    rows = {}
+    for line in block.split(".. list-table::")[1].split("   * - ")[2:]:
+        cells = [cell.strip().lstrip("- ").strip() for cell in line.strip().split("\n")]
+        rows[cells[0]] = cells[1:]
+    assert rows["tt"][0] == "4.38"
+    assert rows["tt"][1] == "18.27 / 17.27"
+    assert rows["tt"][2] == "2.43 / 2.87"
+    # tt: I 18.31, Q 16.30 dB; ss_hot: I 17.01, Q 18.61 dB
+    assert rows["tt"][3] == "18.31 / 16.3" and rows["tt"][4] == "18.31"
+    assert rows["ss_hot"][3] == "17.01 / 18.61" and rows["ss_hot"][4] == "18.61"
+
+
+def test_noise_readings_missing_figure_fails(noise_inputs, capsys):
+    (noise_inputs["run"] / "spec" / "noise" / "ss_hot" / "post.log").write_text("nf_dsb_i_db = 5.0\n")
+    assert datasheet.main(arguments(noise_inputs)) == 1
+    assert "cg_held_q_db" in capsys.readouterr().err
+
+
+def test_noise_readings_garbled_figure_fails(noise_inputs):
+    (noise_inputs["run"] / "spec" / "noise" / "tt" / "post.log").write_text(
+        "nf_dsb_i_db = 4.38\nnf_dsb_q_db = 4.x\ncg_held_i_db = 18.27\ncg_held_q_db = 17.27\n")
+    assert datasheet.main(arguments(noise_inputs)) == 1
