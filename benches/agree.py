@@ -21,7 +21,7 @@ INCLUDE = re.compile(r'\s*\.include\s+"?([^"\s]+)"?', re.I)
 # the gains read 3.302 and 3.589 dB against 3.297 and 3.570 dB over 130.
 MIXER_TRAN = ".tran 0.2p 2.87n 1.2n 0.2p"
 SHORT_TRAN = ".tran 0.2p 2.034n 1.2n 0.2p"
-PERIODS = 65
+PERIODS = measure.AGREE_PERIODS
 
 
 def inline(path):

@@ -10,6 +10,7 @@ IF_HZ = 200e6
 LO_HZ = 78e9
 SETTLE_S = 1.2e-9            # settling before the IF window
 WINDOW_S = 130 / LO_HZ       # IF fit window, a third of the IF period
+AGREE_PERIODS = 65           # LO periods of the agree bench's shorter window
 RF_PEAK_V = 4.47e-3          # -40 dBm available in 100 ohm differential, matched
 SOURCE_OHM = 100.0           # differential RF source
 SOURCE_KELVIN = 290.0        # source temperature of the noise figure

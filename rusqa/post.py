@@ -74,6 +74,20 @@ def mixer(folder):
     }
 
 
+def corealone(folder):
+    """Gains at the load nodes and the LO swing a side of the core-alone bench."""
+    lo_hz = need(read_log(Path(folder, "run.log")), "lo_hz")
+    time, (load_i, load_q, lo_lower, lo_upper) = measure.read_columns(Path(folder, "corealone.txt"), 4)
+    start, stop = window(time)
+    periods = math.floor(lo_hz * measure.WINDOW_S)
+    return {
+        "cg_i_db": measure.gain_db(if_phasor(time, load_i)),
+        "cg_q_db": measure.gain_db(if_phasor(time, load_q)),
+        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=periods)) / 2,
+        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=periods)) / 2,
+    }
+
+
 def inphase(folder):
     phasors = {}
     for run in ("quadrature", "inphase"):
@@ -148,26 +162,29 @@ def window_check(folder):
     """The mixer bench's IF window, with and without a drift term, against the last whole IF period.
 
     Each figure is printed as read in the bench's window (short), with a
-    drift term in the same window (drift) and over the whole IF period that
-    ends the run (whole). The shifts are the short and drift readings less
+    drift term in the same window (drift), in the agree bench's 65 LO
+    periods after the same settling (agree) and over the whole IF period
+    that ends the run (whole). The shifts are the short and drift readings less
     the whole one, and window_worst_ratio is the largest shift of the short
     reading over its tolerance.
     """
     time, traces = measure.read_columns(Path(folder, "window.txt"), 2)
     stop = float(time[-1])
+    if stop - 1 / measure.IF_HZ < measure.SETTLE_S + measure.WINDOW_S:
+        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a whole IF period after the bench's window")
+    agree_stop = measure.SETTLE_S + measure.AGREE_PERIODS / need(read_log(Path(folder, "run.log")), "lo_hz")
     readings = {
         "short": iq_figures(time, traces, measure.SETTLE_S, measure.SETTLE_S + measure.WINDOW_S),
+        "agree": iq_figures(time, traces, measure.SETTLE_S, agree_stop),
         "drift": iq_figures(time, traces, measure.SETTLE_S, measure.SETTLE_S + measure.WINDOW_S, drift=True),
         "whole": iq_figures(time, traces, stop - 1 / measure.IF_HZ, stop),
     }
-    if stop - 1 / measure.IF_HZ < measure.SETTLE_S + measure.WINDOW_S:
-        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a whole IF period after the bench's window")
     figures = {}
     for tag, reading in readings.items():
         for name, value in reading.items():
             figures[f"{tag}_{name}"] = value
     ratios = []
-    for tag in ("short", "drift"):
+    for tag in ("short", "agree", "drift"):
         for name, tolerance in WINDOW_LIMITS.items():
             shift = readings[tag][name] - readings["whole"][name]
             figures[f"{tag}_shift_{name}"] = shift
@@ -247,7 +264,7 @@ def core(folder):
     return figures
 
 
-KINDS = {"window": window_check, "core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+KINDS = {"corealone": corealone, "window": window_check, "core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):

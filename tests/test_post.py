@@ -255,8 +255,9 @@ def window_traces(settling=0.0, stop=8e-9):
 def test_window_settled_run_agrees(tmp_path):
     time, traces = window_traces()
     write_columns(tmp_path / "window.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
     figures = post.window_check(tmp_path)
-    for tag in ("short", "drift", "whole"):
+    for tag in ("short", "agree", "drift", "whole"):
         assert figures[f"{tag}_cg_i_db"] == pytest.approx(6.0206, abs=0.01)
         assert figures[f"{tag}_cg_q_db"] == pytest.approx(0.0, abs=0.01)
         assert figures[f"{tag}_gain_imbalance_db"] == pytest.approx(6.0206, abs=0.01)
@@ -267,17 +268,58 @@ def test_window_settled_run_agrees(tmp_path):
 def test_window_settling_step_shows_in_short_reading(tmp_path):
     time, traces = window_traces(settling=0.05)
     write_columns(tmp_path / "window.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
     figures = post.window_check(tmp_path)
     assert figures["whole_cg_i_db"] == pytest.approx(6.0206, abs=0.01)
     assert abs(figures["short_shift_cg_i_db"]) > 0.1
     assert figures["window_worst_ratio"] > 1
+    assert abs(figures["agree_shift_cg_i_db"]) > abs(figures["short_shift_cg_i_db"])
 
 
 def test_window_short_run_or_missing_file_fails(tmp_path):
     time, traces = window_traces(stop=6e-9)
     write_columns(tmp_path / "window.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
+    with pytest.raises(MeasureError):
+        post.window_check(tmp_path)
+    time, traces = window_traces()
+    write_columns(tmp_path / "window.txt", time, traces)
+    write_log(tmp_path, "lo_hz = failed\n")
     with pytest.raises(MeasureError):
         post.window_check(tmp_path)
     (tmp_path / "window.txt").unlink()
     with pytest.raises(MeasureError):
         post.window_check(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Core alone
+# ------------------------------------------------------------------------------
+
+def corealone_traces(swap=False):
+    time, traces = mixer_traces(swap)
+    return time, traces[:4]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_corealone_known_answers(tmp_path, swap):
+    time, traces = corealone_traces(swap)
+    write_columns(tmp_path / "corealone.txt", time, traces)
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
+    figures = post.corealone(tmp_path)
+    strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
+    assert figures[strong] == pytest.approx(6.0206, abs=0.01)
+    assert figures[weak] == pytest.approx(0.0, abs=0.01)
+    assert figures["lo_swing_lower_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["lo_swing_upper_v"] == pytest.approx(0.38, rel=1e-3)
+
+
+def test_corealone_missing_input_fails(tmp_path):
+    time, traces = corealone_traces()
+    write_columns(tmp_path / "corealone.txt", time, traces)
+    with pytest.raises(MeasureError):
+        post.corealone(tmp_path)
+    write_log(tmp_path, "lo_hz = 7.8e+10\n")
+    write_columns(tmp_path / "corealone.txt", time, traces[:3])
+    with pytest.raises(MeasureError):
+        post.corealone(tmp_path)
