@@ -19,6 +19,10 @@ BREAK_NET = "core_gate"
 BREAK_PIN = 1            # gate, the second node of a MOS instance
 INJECT_NET = "loop_inject"
 TOP_NETS = ("vbl", "vbu") + OUTPUTS
+# Without nodesets on the stand-ins' emitters the .op starts them at 0 V under
+# a forward-biased base, and at fast HBTs with slow resistors and 125 C the
+# rppd's thermal node goes singular.
+FIXTURE_NETS = ("egi", "egq", "ell", "elu")
 DEAD = -100.0
 
 
@@ -59,7 +63,7 @@ def main():
     (folder / "rusqa_ref_brk.sp").write_text(broken(cell))
 
     # on state from a forced start, with every net for the nodesets
-    probes = [f"xref.{net}" for net in inner] + list(TOP_NETS)
+    probes = [f"xref.{net}" for net in inner] + list(TOP_NETS) + list(FIXTURE_NETS)
     on, volts = ramp_run(header, netlist, folder, "onstate", kick=True, save=probes)
     try:
         check_on(on, "the forced run")
