@@ -6,16 +6,23 @@
 * The core is biased as in the mixer: the reference feeds the transconductor
 * mirrors, its vbl and vbu reach the quad bases through the LO buffers' feed
 * resistor and centre-tap inductors, and the IF followers load the outputs.
-* The LO is on, 78 GHz in quadrature, AC-coupled onto the quad bases at
-* 0.25 V a side, the least that the mixer delivers at 3.135 V and -40 C. With
-* the LO off this bench reads 5 to 17 mV below the mixer bench. The drops are
-* averaged over the mixer bench's window, 130 LO periods after 1.2 ns.
+* The LO is on, 78 GHz in quadrature, from 50 ohm a side through 10 pF onto
+* the quad bases. swing is the swing a side that the mixer delivers to the
+* quad bases at 3.135 V and -40 C (ss_cold, extracted). An AC run at the
+* operating point and a short transient set each source's EMF to give it,
+* and the post step prints the swing that the run delivers. With the LO off this bench reads 5 to 17 mV
+* below the mixer bench. The drops are averaged over the mixer bench's
+* window, 130 LO periods after 1.2 ns.
 *
 * The LO nets' wiring capacitance to every ce and cg net is read from the
 * netlist by the bench's post step, unjudged.
 
 .param vdd=3.3
-.param flo=78g alo=0.25
+.param flo=78g swing=0.20 rlo=50
+.param emf_l=0.5 emf_u=0.5
+
+.csparam lo_hz={flo}
+.csparam swing_v={swing}
 
 * ------------------------------------------------------------------------------
 * Core under mixer bias
@@ -46,10 +53,14 @@ xlcpu  lou_p lou   ind   l=200p
 xlcnu  lou_n lou   ind   l=200p
 
 * LO, upper lagging by 90 degrees
-vlo0   lo0   0     sin(0 {alo} {flo} 0 0 0)
-elo0   lo0n  0     lo0 0 -1
-vlo90  lo90  0     sin(0 {alo} {flo} 0 0 -90)
-elo90  lo90n 0     lo90 0 -1
+vlo0   lo0s  0     sin(0 {emf_l} {flo} 0 0 0) ac 1
+elo0   lo0ns 0     lo0s 0 -1
+vlo90  lo90s 0     sin(0 {emf_u} {flo} 0 0 -90) ac 1
+elo90  lo90ns 0    lo90s 0 -1
+rsl    lo0s   lo0   {rlo}
+rsln   lo0ns  lo0n  {rlo}
+rsu    lo90s  lo90  {rlo}
+rsun   lo90ns lo90n {rlo}
 ccl    lo0   lol_p 10p
 ccln   lo0n  lol_n 10p
 ccu    lo90  lou_p 10p
@@ -65,11 +76,36 @@ xifq   vdd 0 ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf
 * Runs
 * ------------------------------------------------------------------------------
 
-.tran 0.5p 2.87n 1.2n 0.5p
-.save v(vdd) v(ldi_p) v(ldi_n) v(ldq_p) v(ldq_n)
+.save v(vdd) v(ldi_p) v(ldi_n) v(ldq_p) v(ldq_n) v(lol_p) v(lol_n) v(lou_p) v(lou_n)
 
 .control
-run
+* EMF a side for the set swing, from the small-signal load of the quad bases
+ac lin 1 $&lo_hz $&lo_hz
+let emf_lower = swing_v / (mag(v(lol_p) - v(lol_n)) / 2)
+let emf_upper = swing_v / (mag(v(lou_p) - v(lou_n)) / 2)
+set emf_lower = "$&emf_lower"
+set emf_upper = "$&emf_upper"
+alterparam emf_l = $&emf_lower
+alterparam emf_u = $&emf_upper
+reset
+
+* Under switching the quad bases load the sources less than at the operating
+* point, and the small-signal EMF gave 15 to 30 % more swing than set, so a
+* short transient corrects it over 20 LO periods ending at 0.6 ns.
+tran 0.5p 0.6n 0.3436n 0.5p
+linearize v(lol_p) v(lol_n) v(lou_p) v(lou_n)
+let angle = 2 * pi * lo_hz * time
+let lower = v(lol_p) - v(lol_n)
+let upper = v(lou_p) - v(lou_n)
+let swing_lower = sqrt(mean(lower * cos(angle))^2 + mean(lower * sin(angle))^2)
+let swing_upper = sqrt(mean(upper * cos(angle))^2 + mean(upper * sin(angle))^2)
+let emf_lower = $emf_lower * swing_v / swing_lower
+let emf_upper = $emf_upper * swing_v / swing_upper
+alterparam emf_l = $&emf_lower
+alterparam emf_u = $&emf_upper
+reset
+tran 0.5p 2.87n 1.2n 0.5p
+
 let drop_ip = v(vdd)-v(ldi_p)
 let drop_in = v(vdd)-v(ldi_n)
 let drop_qp = v(vdd)-v(ldq_p)
@@ -85,6 +121,9 @@ let drops[2] = dropqp
 let drops[3] = dropqn
 let load_drop = vecmin(drops)
 echo "load_drop_min_v = $&load_drop"
+
+* LO at the quad bases for the post step's swing figures
+wrdata core_lo.txt v(lol_p)-v(lol_n) v(lou_p)-v(lou_n)
 .endc
 
 .end

@@ -78,14 +78,8 @@ def corealone(folder):
     """Gains at the load nodes and the LO swing a side of the core-alone bench."""
     lo_hz = need(read_log(Path(folder, "run.log")), "lo_hz")
     time, (load_i, load_q, lo_lower, lo_upper) = measure.read_columns(Path(folder, "corealone.txt"), 4)
-    start, stop = window(time)
-    periods = math.floor(lo_hz * measure.WINDOW_S)
-    return {
-        "cg_i_db": measure.gain_db(if_phasor(time, load_i)),
-        "cg_q_db": measure.gain_db(if_phasor(time, load_q)),
-        "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=periods)) / 2,
-        "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=periods)) / 2,
-    }
+    return {"cg_i_db": measure.gain_db(if_phasor(time, load_i)), "cg_q_db": measure.gain_db(if_phasor(time, load_q)),
+            **lo_swings(time, lo_lower, lo_upper, lo_hz)}
 
 
 def inphase(folder):
@@ -155,6 +149,9 @@ def iq_figures(time, traces, start, stop, drift=False):
             "gain_imbalance_db": imbalance, "phase_error_deg": phase_error}
 
 
+# ends of the mixer bench's run and of the agree bench's shortened copy
+MIXER_STOP_S = 2.87e-9
+AGREE_STOP_S = 2.034e-9
 WINDOW_LIMITS = {"cg_i_db": 0.1, "cg_q_db": 0.1, "gain_imbalance_db": 0.05, "phase_error_deg": 0.3}
 
 
@@ -170,13 +167,13 @@ def window_check(folder):
     """
     time, traces = measure.read_columns(Path(folder, "window.txt"), 2)
     stop = float(time[-1])
-    if stop - 1 / measure.IF_HZ < measure.SETTLE_S + measure.WINDOW_S:
+    if stop - 1 / measure.IF_HZ < MIXER_STOP_S:
         raise MeasureError(f"the run ends at {stop:.4g} s, too early for a whole IF period after the bench's window")
-    agree_stop = measure.SETTLE_S + measure.AGREE_PERIODS / need(read_log(Path(folder, "run.log")), "lo_hz")
+    agree_span = measure.AGREE_PERIODS / need(read_log(Path(folder, "run.log")), "lo_hz")
     readings = {
-        "short": iq_figures(time, traces, measure.SETTLE_S, measure.SETTLE_S + measure.WINDOW_S),
-        "agree": iq_figures(time, traces, measure.SETTLE_S, agree_stop),
-        "drift": iq_figures(time, traces, measure.SETTLE_S, measure.SETTLE_S + measure.WINDOW_S, drift=True),
+        "short": iq_figures(time, traces, MIXER_STOP_S - measure.WINDOW_S, MIXER_STOP_S),
+        "agree": iq_figures(time, traces, AGREE_STOP_S - agree_span, AGREE_STOP_S),
+        "drift": iq_figures(time, traces, MIXER_STOP_S - measure.WINDOW_S, MIXER_STOP_S, drift=True),
         "whole": iq_figures(time, traces, stop - 1 / measure.IF_HZ, stop),
     }
     figures = {}
@@ -247,10 +244,19 @@ def wiring(netlist, cell="rusqa_core"):
     return pairs
 
 
+def lo_swings(time, lower, upper, lo_hz=measure.LO_HZ):
+    """LO swing a side at the quad bases, the fundamental over whole LO periods of the window."""
+    start, stop = window(time)
+    periods = math.floor(lo_hz * measure.WINDOW_S)
+    return {"lo_swing_lower_v": abs(measure.phasor(time, lower, lo_hz, stop, periods=periods)) / 2,
+            "lo_swing_upper_v": abs(measure.phasor(time, upper, lo_hz, stop, periods=periods)) / 2}
+
+
 def core(folder):
-    """The LO nets' wiring capacitance to every ce and cg net, and its worst imbalances."""
+    """The LO nets' wiring capacitance to every ce and cg net, its worst imbalances, and the LO swing."""
     pairs = wiring(Path(folder, "cells.spice"))
-    figures = {}
+    time, (lower, upper) = measure.read_columns(Path(folder, "core_lo.txt"), 2)
+    figures = lo_swings(time, lower, upper)
     for lo in LO_NETS:
         for label, net in NODE_NETS.items():
             figures[f"c_{lo}_{label}_ff"] = pairs.get(tuple(sorted((lo, net))), 0.0)

@@ -200,8 +200,11 @@ Cw6 lou_p gnd 4f
 """
 
 
-def write_cells(folder, text):
+def write_cells(folder, text, swings=(0.2, 0.21)):
     (folder / "cells.spice").write_text(text)
+    time = np.arange(1.2e-9, 2.87e-9 + 1e-16, 0.5e-12)
+    lo = 2 * math.pi * measure.LO_HZ * time
+    write_columns(folder / "core_lo.txt", time, [2 * swings[0] * np.cos(lo), 2 * swings[1] * np.sin(lo)])
 
 
 def test_core_capacitance_known_pairs(tmp_path):
@@ -214,6 +217,22 @@ def test_core_capacitance_known_pairs(tmp_path):
     assert figures["c_lol_p_total_ff"] == pytest.approx(12.5)
     assert figures["c_lou_p_total_ff"] == pytest.approx(7.0)
     assert figures["lo_level_difference_max_ff"] == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("swings", [(0.2, 0.23), (0.23, 0.2)])
+def test_core_lo_swing_known_answer(tmp_path, swings):
+    write_cells(tmp_path, CORE_NETLIST, swings)
+    figures = post.core(tmp_path)
+    # the bench's 0.5 ps step reads the 78 GHz fundamental 0.5 % low
+    assert figures["lo_swing_lower_v"] == pytest.approx(swings[0], rel=1e-2)
+    assert figures["lo_swing_upper_v"] == pytest.approx(swings[1], rel=1e-2)
+
+
+def test_core_missing_lo_waveform_fails(tmp_path):
+    write_cells(tmp_path, CORE_NETLIST)
+    (tmp_path / "core_lo.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.core(tmp_path)
 
 
 def test_core_imbalance_worst_in_both_orders(tmp_path):

@@ -1,0 +1,247 @@
+* corealone_wiring.inc   Extracted core wiring capacitance by net group
+
+* ce nets, 74.3 fF
+cw_ce_0 cei_n cei_p {wire_ce*0.64913f}
+cw_ce_1 cei_n 0 {wire_ce*7.1768f}
+cw_ce_2 cei_n ldi_n {wire_ce*1.64182f}
+cw_ce_3 cei_n ldi_p {wire_ce*1.36355f}
+cw_ce_4 cei_n lol_n {wire_ce*0.38505f}
+cw_ce_5 cei_n lol_p {wire_ce*0.21682f}
+cw_ce_6 cei_n lou_n {wire_ce*1.55481f}
+cw_ce_7 cei_n lou_p {wire_ce*1.32989f}
+cw_ce_8 cei_n 0 {wire_ce*0.00367f}
+cw_ce_9 cei_n 0 {wire_ce*0.00367f}
+cw_ce_10 cei_n vdd {wire_ce*0.01325f}
+cw_ce_11 cei_n xcore.xchi.cg_n {wire_ce*2.79027f}
+cw_ce_12 cei_n xcore.xchi.cg_p {wire_ce*1.9428f}
+cw_ce_13 cei_p 0 {wire_ce*7.30276f}
+cw_ce_14 cei_p ldi_n {wire_ce*1.68627f}
+cw_ce_15 cei_p ldi_p {wire_ce*1.43727f}
+cw_ce_16 cei_p lol_n {wire_ce*0.18901f}
+cw_ce_17 cei_p lol_p {wire_ce*0.2321f}
+cw_ce_18 cei_p lou_n {wire_ce*1.38345f}
+cw_ce_19 cei_p lou_p {wire_ce*1.33958f}
+cw_ce_20 cei_p 0 {wire_ce*0.00367f}
+cw_ce_21 cei_p 0 {wire_ce*0.00367f}
+cw_ce_22 cei_p vdd {wire_ce*0.01387f}
+cw_ce_23 cei_p xcore.xchi.cg_n {wire_ce*2.17105f}
+cw_ce_24 cei_p xcore.xchi.cg_p {wire_ce*2.30357f}
+cw_ce_25 ceq_n ceq_p {wire_ce*0.64913f}
+cw_ce_26 ceq_n 0 {wire_ce*7.1768f}
+cw_ce_27 ceq_n ldq_n {wire_ce*1.64182f}
+cw_ce_28 ceq_n ldq_p {wire_ce*1.36355f}
+cw_ce_29 ceq_n lol_n {wire_ce*0.40027f}
+cw_ce_30 ceq_n lol_p {wire_ce*0.20202f}
+cw_ce_31 ceq_n lou_n {wire_ce*1.55002f}
+cw_ce_32 ceq_n lou_p {wire_ce*1.3336f}
+cw_ce_33 ceq_n 0 {wire_ce*0.00367f}
+cw_ce_34 ceq_n 0 {wire_ce*0.00367f}
+cw_ce_35 ceq_n vdd {wire_ce*0.01325f}
+cw_ce_36 ceq_n xcore.xchq.cg_n {wire_ce*2.79027f}
+cw_ce_37 ceq_n xcore.xchq.cg_p {wire_ce*1.9428f}
+cw_ce_38 ceq_p 0 {wire_ce*7.30276f}
+cw_ce_39 ceq_p ldq_n {wire_ce*1.68627f}
+cw_ce_40 ceq_p ldq_p {wire_ce*1.43727f}
+cw_ce_41 ceq_p lol_n {wire_ce*0.21516f}
+cw_ce_42 ceq_p lol_p {wire_ce*0.20601f}
+cw_ce_43 ceq_p lou_n {wire_ce*1.38164f}
+cw_ce_44 ceq_p lou_p {wire_ce*1.34126f}
+cw_ce_45 ceq_p 0 {wire_ce*0.00367f}
+cw_ce_46 ceq_p 0 {wire_ce*0.00367f}
+cw_ce_47 ceq_p vdd {wire_ce*0.01387f}
+cw_ce_48 ceq_p xcore.xchq.cg_n {wire_ce*2.17105f}
+cw_ce_49 ceq_p xcore.xchq.cg_p {wire_ce*2.30357f}
+
+* cg nets, 74.4 fF
+cw_cg_0 cei_n xcore.xchi.cg_n {wire_cg*2.79027f}
+cw_cg_1 cei_n xcore.xchi.cg_p {wire_cg*1.9428f}
+cw_cg_2 cei_p xcore.xchi.cg_n {wire_cg*2.17105f}
+cw_cg_3 cei_p xcore.xchi.cg_p {wire_cg*2.30357f}
+cw_cg_4 ceq_n xcore.xchq.cg_n {wire_cg*2.79027f}
+cw_cg_5 ceq_n xcore.xchq.cg_p {wire_cg*1.9428f}
+cw_cg_6 ceq_p xcore.xchq.cg_n {wire_cg*2.17105f}
+cw_cg_7 ceq_p xcore.xchq.cg_p {wire_cg*2.30357f}
+cw_cg_8 0 xcore.xchi.cg_n {wire_cg*5.65466f}
+cw_cg_9 0 xcore.xchi.cg_p {wire_cg*6.28532f}
+cw_cg_10 0 xcore.xchq.cg_n {wire_cg*5.65466f}
+cw_cg_11 0 xcore.xchq.cg_p {wire_cg*6.28532f}
+cw_cg_12 ldi_n xcore.xchi.cg_n {wire_cg*0.10443f}
+cw_cg_13 ldi_n xcore.xchi.cg_p {wire_cg*0.48049f}
+cw_cg_14 ldi_p xcore.xchi.cg_n {wire_cg*0.49502f}
+cw_cg_15 ldi_p xcore.xchi.cg_p {wire_cg*0.04418f}
+cw_cg_16 ldq_n xcore.xchq.cg_n {wire_cg*0.10443f}
+cw_cg_17 ldq_n xcore.xchq.cg_p {wire_cg*0.48049f}
+cw_cg_18 ldq_p xcore.xchq.cg_n {wire_cg*0.49502f}
+cw_cg_19 ldq_p xcore.xchq.cg_p {wire_cg*0.04418f}
+cw_cg_20 lol_n xcore.xchi.cg_n {wire_cg*1.68335f}
+cw_cg_21 lol_n xcore.xchi.cg_p {wire_cg*1.70031f}
+cw_cg_22 lol_n xcore.xchq.cg_n {wire_cg*1.70138f}
+cw_cg_23 lol_n xcore.xchq.cg_p {wire_cg*1.71787f}
+cw_cg_24 lol_p xcore.xchi.cg_n {wire_cg*1.65453f}
+cw_cg_25 lol_p xcore.xchi.cg_p {wire_cg*1.76051f}
+cw_cg_26 lol_p xcore.xchq.cg_n {wire_cg*1.63651f}
+cw_cg_27 lol_p xcore.xchq.cg_p {wire_cg*1.74507f}
+cw_cg_28 lou_n xcore.xchi.cg_n {wire_cg*0.08176f}
+cw_cg_29 lou_n xcore.xchi.cg_p {wire_cg*0.13266f}
+cw_cg_30 lou_n xcore.xchq.cg_n {wire_cg*0.08127f}
+cw_cg_31 lou_n xcore.xchq.cg_p {wire_cg*0.12797f}
+cw_cg_32 lou_p xcore.xchi.cg_n {wire_cg*0.09085f}
+cw_cg_33 lou_p xcore.xchi.cg_p {wire_cg*0.15718f}
+cw_cg_34 lou_p xcore.xchq.cg_n {wire_cg*0.09134f}
+cw_cg_35 lou_p xcore.xchq.cg_p {wire_cg*0.16122f}
+cw_cg_36 rfi_n xcore.xchi.cg_n {wire_cg*0.12944f}
+cw_cg_37 rfi_n xcore.xchi.cg_p {wire_cg*0.05245f}
+cw_cg_38 rfi_p xcore.xchi.cg_n {wire_cg*0.61853f}
+cw_cg_39 rfi_p xcore.xchi.cg_p {wire_cg*0.32898f}
+cw_cg_40 rfq_n xcore.xchq.cg_n {wire_cg*0.12944f}
+cw_cg_41 rfq_n xcore.xchq.cg_p {wire_cg*0.05245f}
+cw_cg_42 rfq_p xcore.xchq.cg_n {wire_cg*0.61853f}
+cw_cg_43 rfq_p xcore.xchq.cg_p {wire_cg*0.32898f}
+cw_cg_44 xcore.xchi.cg_n xcore.xchi.cg_p {wire_cg*1.56686f}
+cw_cg_45 xcore.xchi.cg_n xcore.xchi.eg_n {wire_cg*1.87063f}
+cw_cg_46 xcore.xchi.cg_n xcore.xchi.eg_p {wire_cg*0.07401f}
+cw_cg_47 xcore.xchi.cg_p xcore.xchi.eg_n {wire_cg*1.98342f}
+cw_cg_48 xcore.xchi.cg_p xcore.xchi.eg_p {wire_cg*1.05374f}
+cw_cg_49 xcore.xchq.cg_n xcore.xchq.cg_p {wire_cg*1.56686f}
+cw_cg_50 xcore.xchq.cg_n xcore.xchq.eg_n {wire_cg*1.87063f}
+cw_cg_51 xcore.xchq.cg_n xcore.xchq.eg_p {wire_cg*0.07401f}
+cw_cg_52 xcore.xchq.cg_p xcore.xchq.eg_n {wire_cg*1.98342f}
+cw_cg_53 xcore.xchq.cg_p xcore.xchq.eg_p {wire_cg*1.05374f}
+
+* lo nets, 74.4 fF
+cw_lo_0 cei_n lol_n {wire_lo*0.38505f}
+cw_lo_1 cei_n lol_p {wire_lo*0.21682f}
+cw_lo_2 cei_n lou_n {wire_lo*1.55481f}
+cw_lo_3 cei_n lou_p {wire_lo*1.32989f}
+cw_lo_4 cei_p lol_n {wire_lo*0.18901f}
+cw_lo_5 cei_p lol_p {wire_lo*0.2321f}
+cw_lo_6 cei_p lou_n {wire_lo*1.38345f}
+cw_lo_7 cei_p lou_p {wire_lo*1.33958f}
+cw_lo_8 ceq_n lol_n {wire_lo*0.40027f}
+cw_lo_9 ceq_n lol_p {wire_lo*0.20202f}
+cw_lo_10 ceq_n lou_n {wire_lo*1.55002f}
+cw_lo_11 ceq_n lou_p {wire_lo*1.3336f}
+cw_lo_12 ceq_p lol_n {wire_lo*0.21516f}
+cw_lo_13 ceq_p lol_p {wire_lo*0.20601f}
+cw_lo_14 ceq_p lou_n {wire_lo*1.38164f}
+cw_lo_15 ceq_p lou_p {wire_lo*1.34126f}
+cw_lo_16 0 lol_n {wire_lo*8.31012f}
+cw_lo_17 0 lol_p {wire_lo*7.69013f}
+cw_lo_18 0 lou_n {wire_lo*7.19494f}
+cw_lo_19 0 lou_p {wire_lo*7.6511f}
+cw_lo_20 ldi_n lol_n {wire_lo*0.06825f}
+cw_lo_21 ldi_n lol_p {wire_lo*0.07206f}
+cw_lo_22 ldi_n lou_n {wire_lo*0.31578f}
+cw_lo_23 ldi_n lou_p {wire_lo*0.31743f}
+cw_lo_24 ldi_p lol_n {wire_lo*0.03216f}
+cw_lo_25 ldi_p lol_p {wire_lo*0.039f}
+cw_lo_26 ldi_p lou_n {wire_lo*0.34272f}
+cw_lo_27 ldi_p lou_p {wire_lo*0.32622f}
+cw_lo_28 ldq_n lol_n {wire_lo*0.07194f}
+cw_lo_29 ldq_n lol_p {wire_lo*0.06836f}
+cw_lo_30 ldq_n lou_n {wire_lo*0.31563f}
+cw_lo_31 ldq_n lou_p {wire_lo*0.31758f}
+cw_lo_32 ldq_p lol_n {wire_lo*0.03401f}
+cw_lo_33 ldq_p lol_p {wire_lo*0.03716f}
+cw_lo_34 ldq_p lou_n {wire_lo*0.34264f}
+cw_lo_35 ldq_p lou_p {wire_lo*0.32629f}
+cw_lo_36 lol_n lol_p {wire_lo*1.6897f}
+cw_lo_37 lol_n lou_n {wire_lo*1.21117f}
+cw_lo_38 lol_n lou_p {wire_lo*2.35744f}
+cw_lo_39 lol_n rfi_n {wire_lo*0.00809f}
+cw_lo_40 lol_n rfi_p {wire_lo*0.02357f}
+cw_lo_41 lol_n rfq_n {wire_lo*0.00811f}
+cw_lo_42 lol_n rfq_p {wire_lo*0.0236f}
+cw_lo_43 lol_n xcore.xchi.cg_n {wire_lo*1.68335f}
+cw_lo_44 lol_n xcore.xchi.cg_p {wire_lo*1.70031f}
+cw_lo_45 lol_n xcore.xchi.eg_n {wire_lo*0.05019f}
+cw_lo_46 lol_n xcore.xchi.eg_p {wire_lo*0.0147f}
+cw_lo_47 lol_n xcore.xchq.cg_n {wire_lo*1.70138f}
+cw_lo_48 lol_n xcore.xchq.cg_p {wire_lo*1.71787f}
+cw_lo_49 lol_n xcore.xchq.eg_n {wire_lo*0.05019f}
+cw_lo_50 lol_n xcore.xchq.eg_p {wire_lo*0.01482f}
+cw_lo_51 lol_p lou_n {wire_lo*2.66998f}
+cw_lo_52 lol_p lou_p {wire_lo*1.41195f}
+cw_lo_53 lol_p rfi_p {wire_lo*0.00431f}
+cw_lo_54 lol_p rfq_p {wire_lo*0.0043f}
+cw_lo_55 lol_p xcore.xchi.cg_n {wire_lo*1.65453f}
+cw_lo_56 lol_p xcore.xchi.cg_p {wire_lo*1.76051f}
+cw_lo_57 lol_p xcore.xchi.eg_n {wire_lo*0.04263f}
+cw_lo_58 lol_p xcore.xchi.eg_p {wire_lo*0.00638f}
+cw_lo_59 lol_p xcore.xchq.cg_n {wire_lo*1.63651f}
+cw_lo_60 lol_p xcore.xchq.cg_p {wire_lo*1.74507f}
+cw_lo_61 lol_p xcore.xchq.eg_n {wire_lo*0.04263f}
+cw_lo_62 lol_p xcore.xchq.eg_p {wire_lo*0.00638f}
+cw_lo_63 lou_n lou_p {wire_lo*3.04651f}
+cw_lo_64 lou_n vdd {wire_lo*0.00445f}
+cw_lo_65 lou_n xcore.xchi.cg_n {wire_lo*0.08176f}
+cw_lo_66 lou_n xcore.xchi.cg_p {wire_lo*0.13266f}
+cw_lo_67 lou_n xcore.xchq.cg_n {wire_lo*0.08127f}
+cw_lo_68 lou_n xcore.xchq.cg_p {wire_lo*0.12797f}
+cw_lo_69 lou_p vdd {wire_lo*0.00226f}
+cw_lo_70 lou_p xcore.xchi.cg_n {wire_lo*0.09085f}
+cw_lo_71 lou_p xcore.xchi.cg_p {wire_lo*0.15718f}
+cw_lo_72 lou_p xcore.xchq.cg_n {wire_lo*0.09134f}
+cw_lo_73 lou_p xcore.xchq.cg_p {wire_lo*0.16122f}
+
+* ld nets, 73.0 fF
+cw_ld_0 cei_n ldi_n {wire_ld*1.64182f}
+cw_ld_1 cei_n ldi_p {wire_ld*1.36355f}
+cw_ld_2 cei_p ldi_n {wire_ld*1.68627f}
+cw_ld_3 cei_p ldi_p {wire_ld*1.43727f}
+cw_ld_4 ceq_n ldq_n {wire_ld*1.64182f}
+cw_ld_5 ceq_n ldq_p {wire_ld*1.36355f}
+cw_ld_6 ceq_p ldq_n {wire_ld*1.68627f}
+cw_ld_7 ceq_p ldq_p {wire_ld*1.43727f}
+cw_ld_8 0 ldi_n {wire_ld*8.17344f}
+cw_ld_9 0 ldi_p {wire_ld*8.31494f}
+cw_ld_10 0 ldq_n {wire_ld*8.17344f}
+cw_ld_11 0 ldq_p {wire_ld*8.31494f}
+cw_ld_12 ldi_n ldi_p {wire_ld*6.20489f}
+cw_ld_13 ldi_n ldq_n {wire_ld*0.00134f}
+cw_ld_14 ldi_n lol_n {wire_ld*0.06825f}
+cw_ld_15 ldi_n lol_p {wire_ld*0.07206f}
+cw_ld_16 ldi_n lou_n {wire_ld*0.31578f}
+cw_ld_17 ldi_n lou_p {wire_ld*0.31743f}
+cw_ld_18 ldi_n 0 {wire_ld*0.24201f}
+cw_ld_19 ldi_n 0 {wire_ld*0.24201f}
+cw_ld_20 ldi_n 0 {wire_ld*0.05149f}
+cw_ld_21 ldi_n 0 {wire_ld*0.05149f}
+cw_ld_22 ldi_n vdd {wire_ld*2.17443f}
+cw_ld_23 ldi_n xcore.xchi.cg_n {wire_ld*0.10443f}
+cw_ld_24 ldi_n xcore.xchi.cg_p {wire_ld*0.48049f}
+cw_ld_25 ldi_p ldq_p {wire_ld*0.00134f}
+cw_ld_26 ldi_p lol_n {wire_ld*0.03216f}
+cw_ld_27 ldi_p lol_p {wire_ld*0.039f}
+cw_ld_28 ldi_p lou_n {wire_ld*0.34272f}
+cw_ld_29 ldi_p lou_p {wire_ld*0.32622f}
+cw_ld_30 ldi_p 0 {wire_ld*0.00168f}
+cw_ld_31 ldi_p 0 {wire_ld*0.00168f}
+cw_ld_32 ldi_p 0 {wire_ld*0.1922f}
+cw_ld_33 ldi_p 0 {wire_ld*0.1922f}
+cw_ld_34 ldi_p vdd {wire_ld*1.87063f}
+cw_ld_35 ldi_p xcore.xchi.cg_n {wire_ld*0.49502f}
+cw_ld_36 ldi_p xcore.xchi.cg_p {wire_ld*0.04418f}
+cw_ld_37 ldq_n ldq_p {wire_ld*6.20489f}
+cw_ld_38 ldq_n lol_n {wire_ld*0.07194f}
+cw_ld_39 ldq_n lol_p {wire_ld*0.06836f}
+cw_ld_40 ldq_n lou_n {wire_ld*0.31563f}
+cw_ld_41 ldq_n lou_p {wire_ld*0.31758f}
+cw_ld_42 ldq_n 0 {wire_ld*0.24201f}
+cw_ld_43 ldq_n 0 {wire_ld*0.24201f}
+cw_ld_44 ldq_n 0 {wire_ld*0.05149f}
+cw_ld_45 ldq_n 0 {wire_ld*0.05149f}
+cw_ld_46 ldq_n vdd {wire_ld*2.17443f}
+cw_ld_47 ldq_n xcore.xchq.cg_n {wire_ld*0.10443f}
+cw_ld_48 ldq_n xcore.xchq.cg_p {wire_ld*0.48049f}
+cw_ld_49 ldq_p lol_n {wire_ld*0.03401f}
+cw_ld_50 ldq_p lol_p {wire_ld*0.03716f}
+cw_ld_51 ldq_p lou_n {wire_ld*0.34264f}
+cw_ld_52 ldq_p lou_p {wire_ld*0.32629f}
+cw_ld_53 ldq_p 0 {wire_ld*0.00168f}
+cw_ld_54 ldq_p 0 {wire_ld*0.00168f}
+cw_ld_55 ldq_p 0 {wire_ld*0.1922f}
+cw_ld_56 ldq_p 0 {wire_ld*0.1922f}
+cw_ld_57 ldq_p vdd {wire_ld*1.87063f}
+cw_ld_58 ldq_p xcore.xchq.cg_n {wire_ld*0.49502f}
+cw_ld_59 ldq_p xcore.xchq.cg_p {wire_ld*0.04418f}
