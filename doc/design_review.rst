@@ -264,6 +264,7 @@ pending list.
      - At a fast process, slow passives and 125 C the refloop bench stops on
        a singular-matrix warning in its own fixture.
      - minor
-     - Not mended; listed as crossing_refloop. The margin is 9.7 dB or more
-       at the other five crossings.
-     - open: make crossings
+     - Mended: the .ac run's operating point starts from nodesets on the
+       stand-ins' emitters as well. The margin is 10.57 dB there and 9.7 dB
+       or more at the other five crossings.
+     - refloop bench at every crossing (make crossings)

@@ -402,15 +402,17 @@ conditions.
 | slow, cold, top rails | ss, wcs | 3.465 V, -40 C | 2.60 / 3.04 | 0.44 | 1.281 | -0.024 |
 
 The startup settle error stays under 0.001 % at every crossing, and the
-reference's loop gain margin at or above 9.7 dB at five of them. At the
-fast process with slow passives and 125 C the refloop bench stops on a
-singular-matrix warning in its own fixture (the LO-bias stand-in at nodes
-elu and xrlu), so no margin is measured there. The misses are those of the
+reference's loop gain margin at or above 9.7 dB at every one. At the fast
+process with slow passives and 125 C the refloop bench first stopped on a
+singular-matrix warning in its own fixture, because the .ac run's operating
+point started the LO-bias stand-ins' emitters at 0 V. With nodesets on
+them it reads 10.57 dB there (`signoff sim benches/crossings.toml refloop
+--corner x_fast_slowpass_hot`, 2026-12-20) and 10.18 dB at tt, as before. The misses are those of the
 locked corners and have the same cause, the LO swing's spread: the gain
 with a slow process at 125 C, the I/Q imbalance at the fast corners and the
 upper-quad Vcb with a fast process at 3.135 V and -40 C. They stand on
-signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low,
-crossing_fast_slowpass and crossing_refloop. The locked corners are unchanged.
+signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low and
+crossing_fast_slowpass. The locked corners are unchanged.
 
 `make bandedges` ran the mixer bench at 76 and 80 GHz LO (RF at 152.2 and
 160.2 GHz) at every corner on the drawn core (`signoff sim`, 2026-12-20).
