@@ -245,3 +245,90 @@ cw_ld_56 ldq_p 0 {wire_ld*0.1922f}
 cw_ld_57 ldq_p vdd {wire_ld*1.87063f}
 cw_ld_58 ldq_p xcore.xchq.cg_n {wire_ld*0.49502f}
 cw_ld_59 ldq_p xcore.xchq.cg_p {wire_ld*0.04418f}
+
+* rest nets, 164.9 fF
+cw_rest_0 0 igm_i {wire_rest*6.49617f}
+cw_rest_1 0 igm_q {wire_rest*6.49617f}
+cw_rest_2 0 rfi_n {wire_rest*1.55666f}
+cw_rest_3 0 rfi_p {wire_rest*1.63631f}
+cw_rest_4 0 rfq_n {wire_rest*1.55666f}
+cw_rest_5 0 rfq_p {wire_rest*1.63631f}
+cw_rest_6 0 vdd {wire_rest*30.8446f}
+cw_rest_7 0 xcore.xchi.eg_n {wire_rest*9.56491f}
+cw_rest_8 0 xcore.xchi.eg_p {wire_rest*10.1103f}
+cw_rest_9 0 xcore.xchi.em {wire_rest*4.37665f}
+cw_rest_10 0 xcore.xchq.eg_n {wire_rest*9.56491f}
+cw_rest_11 0 xcore.xchq.eg_p {wire_rest*10.1103f}
+cw_rest_12 0 xcore.xchq.em {wire_rest*4.37665f}
+cw_rest_13 igm_i igm_q {wire_rest*0.00587f}
+cw_rest_14 igm_i 0 {wire_rest*0.00599f}
+cw_rest_15 igm_i 0 {wire_rest*0.15422f}
+cw_rest_16 igm_i 0 {wire_rest*0.12854f}
+cw_rest_17 igm_i rfi_n {wire_rest*0.7753f}
+cw_rest_18 igm_i rfi_p {wire_rest*0.41815f}
+cw_rest_19 igm_i xcore.xchi.eg_n {wire_rest*1.00898f}
+cw_rest_20 igm_i xcore.xchi.eg_p {wire_rest*0.55144f}
+cw_rest_21 igm_i xcore.xchi.em {wire_rest*6.78736f}
+cw_rest_22 igm_q 0 {wire_rest*0.15422f}
+cw_rest_23 igm_q 0 {wire_rest*0.12854f}
+cw_rest_24 igm_q 0 {wire_rest*0.00599f}
+cw_rest_25 igm_q rfq_n {wire_rest*0.7753f}
+cw_rest_26 igm_q rfq_p {wire_rest*0.41815f}
+cw_rest_27 igm_q xcore.xchq.eg_n {wire_rest*1.00898f}
+cw_rest_28 igm_q xcore.xchq.eg_p {wire_rest*0.55144f}
+cw_rest_29 igm_q xcore.xchq.em {wire_rest*6.78736f}
+cw_rest_30 0 vdd {wire_rest*0.47446f}
+cw_rest_31 0 vdd {wire_rest*0.47071f}
+cw_rest_32 0 xcore.xchq.eg_n {wire_rest*0.19324f}
+cw_rest_33 0 vdd {wire_rest*0.47892f}
+cw_rest_34 0 xcore.xchq.eg_n {wire_rest*0.19324f}
+cw_rest_35 0 rfq_p {wire_rest*0.05601f}
+cw_rest_36 0 xcore.xchq.em {wire_rest*0.00942f}
+cw_rest_37 0 xcore.xchq.eg_p {wire_rest*0.19324f}
+cw_rest_38 0 vdd {wire_rest*0.47003f}
+cw_rest_39 0 xcore.xchq.em {wire_rest*0.09625f}
+cw_rest_40 0 rfq_n {wire_rest*0.05601f}
+cw_rest_41 0 xcore.xchq.eg_p {wire_rest*0.03491f}
+cw_rest_42 0 xcore.xchq.em {wire_rest*0.00942f}
+cw_rest_43 0 xcore.xchq.eg_p {wire_rest*0.19324f}
+cw_rest_44 0 vdd {wire_rest*0.47446f}
+cw_rest_45 0 xcore.xchi.eg_p {wire_rest*0.19324f}
+cw_rest_46 0 vdd {wire_rest*0.47071f}
+cw_rest_47 0 vdd {wire_rest*0.47892f}
+cw_rest_48 0 xcore.xchi.eg_n {wire_rest*0.19324f}
+cw_rest_49 0 xcore.xchi.eg_n {wire_rest*0.19324f}
+cw_rest_50 0 rfi_p {wire_rest*0.05601f}
+cw_rest_51 0 xcore.xchi.em {wire_rest*0.00942f}
+cw_rest_52 0 xcore.xchi.eg_p {wire_rest*0.19324f}
+cw_rest_53 0 xcore.xchi.em {wire_rest*0.09625f}
+cw_rest_54 0 rfi_n {wire_rest*0.05601f}
+cw_rest_55 0 xcore.xchi.eg_p {wire_rest*0.03491f}
+cw_rest_56 0 xcore.xchi.em {wire_rest*0.00942f}
+cw_rest_57 0 vdd {wire_rest*0.47003f}
+cw_rest_58 rfi_n rfi_p {wire_rest*5.58037f}
+cw_rest_59 rfi_n rfq_n {wire_rest*0.02587f}
+cw_rest_60 rfi_n rfq_p {wire_rest*0.00103f}
+cw_rest_61 rfi_n xcore.xchi.eg_n {wire_rest*1.10282f}
+cw_rest_62 rfi_n xcore.xchi.eg_p {wire_rest*4.76786f}
+cw_rest_63 rfi_n xcore.xchi.em {wire_rest*0.02559f}
+cw_rest_64 rfi_p rfq_n {wire_rest*0.00103f}
+cw_rest_65 rfi_p rfq_p {wire_rest*0.63108f}
+cw_rest_66 rfi_p xcore.xchi.eg_n {wire_rest*0.57485f}
+cw_rest_67 rfi_p xcore.xchi.eg_p {wire_rest*1.21647f}
+cw_rest_68 rfi_p xcore.xchi.em {wire_rest*0.02545f}
+cw_rest_69 rfq_n rfq_p {wire_rest*5.58037f}
+cw_rest_70 rfq_n xcore.xchq.eg_n {wire_rest*1.10282f}
+cw_rest_71 rfq_n xcore.xchq.eg_p {wire_rest*4.76786f}
+cw_rest_72 rfq_n xcore.xchq.em {wire_rest*0.02559f}
+cw_rest_73 rfq_p xcore.xchq.eg_n {wire_rest*0.57485f}
+cw_rest_74 rfq_p xcore.xchq.eg_p {wire_rest*1.21647f}
+cw_rest_75 rfq_p xcore.xchq.em {wire_rest*0.02545f}
+cw_rest_76 xcore.xchi.eg_n xcore.xchi.eg_p {wire_rest*6.20291f}
+cw_rest_77 xcore.xchi.eg_n xcore.xchi.em {wire_rest*0.23667f}
+cw_rest_78 xcore.xchi.eg_n xcore.xchq.eg_n {wire_rest*0.02873f}
+cw_rest_79 xcore.xchi.eg_p xcore.xchi.em {wire_rest*0.44595f}
+cw_rest_80 xcore.xchi.eg_p xcore.xchq.eg_p {wire_rest*0.00762f}
+cw_rest_81 xcore.xchi.em xcore.xchq.em {wire_rest*0.00174f}
+cw_rest_82 xcore.xchq.eg_n xcore.xchq.eg_p {wire_rest*6.20291f}
+cw_rest_83 xcore.xchq.eg_n xcore.xchq.em {wire_rest*0.23667f}
+cw_rest_84 xcore.xchq.eg_p xcore.xchq.em {wire_rest*0.44595f}

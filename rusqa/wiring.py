@@ -32,15 +32,25 @@ def schematic_node(net, instance="xcore"):
     return PORT_NETS.get(net, net)
 
 
+REST = "rest"
+
+
 def group_cards(pairs, group):
-    """Capacitor cards for every extracted capacitance that touches a net of group, scaled by wire_<group>."""
-    if group not in GROUPS:
+    """Capacitor cards for every extracted capacitance that touches a net of group, scaled by wire_<group>.
+
+    The group rest holds every capacitance that touches none of the named
+    groups (RF inputs, emitters, mirror and rail nets).
+    """
+    if group not in GROUPS and group != REST:
         raise MeasureError(f"unknown net group '{group}'")
-    members = set(GROUPS[group])
+    grouped = {net for nets in GROUPS.values() for net in nets}
     cards = []
     total = 0.0
     for (first, second), femto in sorted(pairs.items()):
-        if first not in members and second not in members:
+        if group == REST:
+            if first in grouped or second in grouped:
+                continue
+        elif first not in GROUPS[group] and second not in GROUPS[group]:
             continue
         one, two = schematic_node(first), schematic_node(second)
         if one == two or not femto > 0:
@@ -56,7 +66,7 @@ def include(netlist):
     """The text of corealone_wiring.inc from an extracted core netlist."""
     pairs = wiring(netlist)
     lines = ["* corealone_wiring.inc   Extracted core wiring capacitance by net group", ""]
-    for group in GROUPS:
+    for group in (*GROUPS, REST):
         cards, total = group_cards(pairs, group)
         lines += [f"* {group} nets, {total:.1f} fF", *cards, ""]
     return "\n".join(lines)
