@@ -332,3 +332,256 @@ cw_rest_81 xcore.xchi.em xcore.xchq.em {wire_rest*0.00174f}
 cw_rest_82 xcore.xchq.eg_n xcore.xchq.eg_p {wire_rest*6.20291f}
 cw_rest_83 xcore.xchq.eg_n xcore.xchq.em {wire_rest*0.23667f}
 cw_rest_84 xcore.xchq.eg_p xcore.xchq.em {wire_rest*0.44595f}
+
+* all nets, 397.2 fF
+cw_all_0 cei_n cei_p {wire_all*0.64913f}
+cw_all_1 cei_n 0 {wire_all*7.1768f}
+cw_all_2 cei_n ldi_n {wire_all*1.64182f}
+cw_all_3 cei_n ldi_p {wire_all*1.36355f}
+cw_all_4 cei_n lol_n {wire_all*0.38505f}
+cw_all_5 cei_n lol_p {wire_all*0.21682f}
+cw_all_6 cei_n lou_n {wire_all*1.55481f}
+cw_all_7 cei_n lou_p {wire_all*1.32989f}
+cw_all_8 cei_n 0 {wire_all*0.00367f}
+cw_all_9 cei_n 0 {wire_all*0.00367f}
+cw_all_10 cei_n vdd {wire_all*0.01325f}
+cw_all_11 cei_n xcore.xchi.cg_n {wire_all*2.79027f}
+cw_all_12 cei_n xcore.xchi.cg_p {wire_all*1.9428f}
+cw_all_13 cei_p 0 {wire_all*7.30276f}
+cw_all_14 cei_p ldi_n {wire_all*1.68627f}
+cw_all_15 cei_p ldi_p {wire_all*1.43727f}
+cw_all_16 cei_p lol_n {wire_all*0.18901f}
+cw_all_17 cei_p lol_p {wire_all*0.2321f}
+cw_all_18 cei_p lou_n {wire_all*1.38345f}
+cw_all_19 cei_p lou_p {wire_all*1.33958f}
+cw_all_20 cei_p 0 {wire_all*0.00367f}
+cw_all_21 cei_p 0 {wire_all*0.00367f}
+cw_all_22 cei_p vdd {wire_all*0.01387f}
+cw_all_23 cei_p xcore.xchi.cg_n {wire_all*2.17105f}
+cw_all_24 cei_p xcore.xchi.cg_p {wire_all*2.30357f}
+cw_all_25 ceq_n ceq_p {wire_all*0.64913f}
+cw_all_26 ceq_n 0 {wire_all*7.1768f}
+cw_all_27 ceq_n ldq_n {wire_all*1.64182f}
+cw_all_28 ceq_n ldq_p {wire_all*1.36355f}
+cw_all_29 ceq_n lol_n {wire_all*0.40027f}
+cw_all_30 ceq_n lol_p {wire_all*0.20202f}
+cw_all_31 ceq_n lou_n {wire_all*1.55002f}
+cw_all_32 ceq_n lou_p {wire_all*1.3336f}
+cw_all_33 ceq_n 0 {wire_all*0.00367f}
+cw_all_34 ceq_n 0 {wire_all*0.00367f}
+cw_all_35 ceq_n vdd {wire_all*0.01325f}
+cw_all_36 ceq_n xcore.xchq.cg_n {wire_all*2.79027f}
+cw_all_37 ceq_n xcore.xchq.cg_p {wire_all*1.9428f}
+cw_all_38 ceq_p 0 {wire_all*7.30276f}
+cw_all_39 ceq_p ldq_n {wire_all*1.68627f}
+cw_all_40 ceq_p ldq_p {wire_all*1.43727f}
+cw_all_41 ceq_p lol_n {wire_all*0.21516f}
+cw_all_42 ceq_p lol_p {wire_all*0.20601f}
+cw_all_43 ceq_p lou_n {wire_all*1.38164f}
+cw_all_44 ceq_p lou_p {wire_all*1.34126f}
+cw_all_45 ceq_p 0 {wire_all*0.00367f}
+cw_all_46 ceq_p 0 {wire_all*0.00367f}
+cw_all_47 ceq_p vdd {wire_all*0.01387f}
+cw_all_48 ceq_p xcore.xchq.cg_n {wire_all*2.17105f}
+cw_all_49 ceq_p xcore.xchq.cg_p {wire_all*2.30357f}
+cw_all_50 0 ldi_n {wire_all*8.17344f}
+cw_all_51 0 ldi_p {wire_all*8.31494f}
+cw_all_52 0 ldq_n {wire_all*8.17344f}
+cw_all_53 0 ldq_p {wire_all*8.31494f}
+cw_all_54 0 igm_i {wire_all*6.49617f}
+cw_all_55 0 igm_q {wire_all*6.49617f}
+cw_all_56 0 lol_n {wire_all*8.31012f}
+cw_all_57 0 lol_p {wire_all*7.69013f}
+cw_all_58 0 lou_n {wire_all*7.19494f}
+cw_all_59 0 lou_p {wire_all*7.6511f}
+cw_all_60 0 rfi_n {wire_all*1.55666f}
+cw_all_61 0 rfi_p {wire_all*1.63631f}
+cw_all_62 0 rfq_n {wire_all*1.55666f}
+cw_all_63 0 rfq_p {wire_all*1.63631f}
+cw_all_64 0 vdd {wire_all*30.8446f}
+cw_all_65 0 xcore.xchi.cg_n {wire_all*5.65466f}
+cw_all_66 0 xcore.xchi.cg_p {wire_all*6.28532f}
+cw_all_67 0 xcore.xchi.eg_n {wire_all*9.56491f}
+cw_all_68 0 xcore.xchi.eg_p {wire_all*10.1103f}
+cw_all_69 0 xcore.xchi.em {wire_all*4.37665f}
+cw_all_70 0 xcore.xchq.cg_n {wire_all*5.65466f}
+cw_all_71 0 xcore.xchq.cg_p {wire_all*6.28532f}
+cw_all_72 0 xcore.xchq.eg_n {wire_all*9.56491f}
+cw_all_73 0 xcore.xchq.eg_p {wire_all*10.1103f}
+cw_all_74 0 xcore.xchq.em {wire_all*4.37665f}
+cw_all_75 ldi_n ldi_p {wire_all*6.20489f}
+cw_all_76 ldi_n ldq_n {wire_all*0.00134f}
+cw_all_77 ldi_n lol_n {wire_all*0.06825f}
+cw_all_78 ldi_n lol_p {wire_all*0.07206f}
+cw_all_79 ldi_n lou_n {wire_all*0.31578f}
+cw_all_80 ldi_n lou_p {wire_all*0.31743f}
+cw_all_81 ldi_n 0 {wire_all*0.24201f}
+cw_all_82 ldi_n 0 {wire_all*0.24201f}
+cw_all_83 ldi_n 0 {wire_all*0.05149f}
+cw_all_84 ldi_n 0 {wire_all*0.05149f}
+cw_all_85 ldi_n vdd {wire_all*2.17443f}
+cw_all_86 ldi_n xcore.xchi.cg_n {wire_all*0.10443f}
+cw_all_87 ldi_n xcore.xchi.cg_p {wire_all*0.48049f}
+cw_all_88 ldi_p ldq_p {wire_all*0.00134f}
+cw_all_89 ldi_p lol_n {wire_all*0.03216f}
+cw_all_90 ldi_p lol_p {wire_all*0.039f}
+cw_all_91 ldi_p lou_n {wire_all*0.34272f}
+cw_all_92 ldi_p lou_p {wire_all*0.32622f}
+cw_all_93 ldi_p 0 {wire_all*0.00168f}
+cw_all_94 ldi_p 0 {wire_all*0.00168f}
+cw_all_95 ldi_p 0 {wire_all*0.1922f}
+cw_all_96 ldi_p 0 {wire_all*0.1922f}
+cw_all_97 ldi_p vdd {wire_all*1.87063f}
+cw_all_98 ldi_p xcore.xchi.cg_n {wire_all*0.49502f}
+cw_all_99 ldi_p xcore.xchi.cg_p {wire_all*0.04418f}
+cw_all_100 ldq_n ldq_p {wire_all*6.20489f}
+cw_all_101 ldq_n lol_n {wire_all*0.07194f}
+cw_all_102 ldq_n lol_p {wire_all*0.06836f}
+cw_all_103 ldq_n lou_n {wire_all*0.31563f}
+cw_all_104 ldq_n lou_p {wire_all*0.31758f}
+cw_all_105 ldq_n 0 {wire_all*0.24201f}
+cw_all_106 ldq_n 0 {wire_all*0.24201f}
+cw_all_107 ldq_n 0 {wire_all*0.05149f}
+cw_all_108 ldq_n 0 {wire_all*0.05149f}
+cw_all_109 ldq_n vdd {wire_all*2.17443f}
+cw_all_110 ldq_n xcore.xchq.cg_n {wire_all*0.10443f}
+cw_all_111 ldq_n xcore.xchq.cg_p {wire_all*0.48049f}
+cw_all_112 ldq_p lol_n {wire_all*0.03401f}
+cw_all_113 ldq_p lol_p {wire_all*0.03716f}
+cw_all_114 ldq_p lou_n {wire_all*0.34264f}
+cw_all_115 ldq_p lou_p {wire_all*0.32629f}
+cw_all_116 ldq_p 0 {wire_all*0.00168f}
+cw_all_117 ldq_p 0 {wire_all*0.00168f}
+cw_all_118 ldq_p 0 {wire_all*0.1922f}
+cw_all_119 ldq_p 0 {wire_all*0.1922f}
+cw_all_120 ldq_p vdd {wire_all*1.87063f}
+cw_all_121 ldq_p xcore.xchq.cg_n {wire_all*0.49502f}
+cw_all_122 ldq_p xcore.xchq.cg_p {wire_all*0.04418f}
+cw_all_123 igm_i igm_q {wire_all*0.00587f}
+cw_all_124 igm_i 0 {wire_all*0.00599f}
+cw_all_125 igm_i 0 {wire_all*0.15422f}
+cw_all_126 igm_i 0 {wire_all*0.12854f}
+cw_all_127 igm_i rfi_n {wire_all*0.7753f}
+cw_all_128 igm_i rfi_p {wire_all*0.41815f}
+cw_all_129 igm_i xcore.xchi.eg_n {wire_all*1.00898f}
+cw_all_130 igm_i xcore.xchi.eg_p {wire_all*0.55144f}
+cw_all_131 igm_i xcore.xchi.em {wire_all*6.78736f}
+cw_all_132 igm_q 0 {wire_all*0.15422f}
+cw_all_133 igm_q 0 {wire_all*0.12854f}
+cw_all_134 igm_q 0 {wire_all*0.00599f}
+cw_all_135 igm_q rfq_n {wire_all*0.7753f}
+cw_all_136 igm_q rfq_p {wire_all*0.41815f}
+cw_all_137 igm_q xcore.xchq.eg_n {wire_all*1.00898f}
+cw_all_138 igm_q xcore.xchq.eg_p {wire_all*0.55144f}
+cw_all_139 igm_q xcore.xchq.em {wire_all*6.78736f}
+cw_all_140 lol_n lol_p {wire_all*1.6897f}
+cw_all_141 lol_n lou_n {wire_all*1.21117f}
+cw_all_142 lol_n lou_p {wire_all*2.35744f}
+cw_all_143 lol_n rfi_n {wire_all*0.00809f}
+cw_all_144 lol_n rfi_p {wire_all*0.02357f}
+cw_all_145 lol_n rfq_n {wire_all*0.00811f}
+cw_all_146 lol_n rfq_p {wire_all*0.0236f}
+cw_all_147 lol_n xcore.xchi.cg_n {wire_all*1.68335f}
+cw_all_148 lol_n xcore.xchi.cg_p {wire_all*1.70031f}
+cw_all_149 lol_n xcore.xchi.eg_n {wire_all*0.05019f}
+cw_all_150 lol_n xcore.xchi.eg_p {wire_all*0.0147f}
+cw_all_151 lol_n xcore.xchq.cg_n {wire_all*1.70138f}
+cw_all_152 lol_n xcore.xchq.cg_p {wire_all*1.71787f}
+cw_all_153 lol_n xcore.xchq.eg_n {wire_all*0.05019f}
+cw_all_154 lol_n xcore.xchq.eg_p {wire_all*0.01482f}
+cw_all_155 lol_p lou_n {wire_all*2.66998f}
+cw_all_156 lol_p lou_p {wire_all*1.41195f}
+cw_all_157 lol_p rfi_p {wire_all*0.00431f}
+cw_all_158 lol_p rfq_p {wire_all*0.0043f}
+cw_all_159 lol_p xcore.xchi.cg_n {wire_all*1.65453f}
+cw_all_160 lol_p xcore.xchi.cg_p {wire_all*1.76051f}
+cw_all_161 lol_p xcore.xchi.eg_n {wire_all*0.04263f}
+cw_all_162 lol_p xcore.xchi.eg_p {wire_all*0.00638f}
+cw_all_163 lol_p xcore.xchq.cg_n {wire_all*1.63651f}
+cw_all_164 lol_p xcore.xchq.cg_p {wire_all*1.74507f}
+cw_all_165 lol_p xcore.xchq.eg_n {wire_all*0.04263f}
+cw_all_166 lol_p xcore.xchq.eg_p {wire_all*0.00638f}
+cw_all_167 lou_n lou_p {wire_all*3.04651f}
+cw_all_168 lou_n vdd {wire_all*0.00445f}
+cw_all_169 lou_n xcore.xchi.cg_n {wire_all*0.08176f}
+cw_all_170 lou_n xcore.xchi.cg_p {wire_all*0.13266f}
+cw_all_171 lou_n xcore.xchq.cg_n {wire_all*0.08127f}
+cw_all_172 lou_n xcore.xchq.cg_p {wire_all*0.12797f}
+cw_all_173 lou_p vdd {wire_all*0.00226f}
+cw_all_174 lou_p xcore.xchi.cg_n {wire_all*0.09085f}
+cw_all_175 lou_p xcore.xchi.cg_p {wire_all*0.15718f}
+cw_all_176 lou_p xcore.xchq.cg_n {wire_all*0.09134f}
+cw_all_177 lou_p xcore.xchq.cg_p {wire_all*0.16122f}
+cw_all_178 0 vdd {wire_all*0.47446f}
+cw_all_179 0 vdd {wire_all*0.47071f}
+cw_all_180 0 xcore.xchq.eg_n {wire_all*0.19324f}
+cw_all_181 0 vdd {wire_all*0.47892f}
+cw_all_182 0 xcore.xchq.eg_n {wire_all*0.19324f}
+cw_all_183 0 rfq_p {wire_all*0.05601f}
+cw_all_184 0 xcore.xchq.em {wire_all*0.00942f}
+cw_all_185 0 xcore.xchq.eg_p {wire_all*0.19324f}
+cw_all_186 0 vdd {wire_all*0.47003f}
+cw_all_187 0 xcore.xchq.em {wire_all*0.09625f}
+cw_all_188 0 rfq_n {wire_all*0.05601f}
+cw_all_189 0 xcore.xchq.eg_p {wire_all*0.03491f}
+cw_all_190 0 xcore.xchq.em {wire_all*0.00942f}
+cw_all_191 0 xcore.xchq.eg_p {wire_all*0.19324f}
+cw_all_192 0 vdd {wire_all*0.47446f}
+cw_all_193 0 xcore.xchi.eg_p {wire_all*0.19324f}
+cw_all_194 0 vdd {wire_all*0.47071f}
+cw_all_195 0 vdd {wire_all*0.47892f}
+cw_all_196 0 xcore.xchi.eg_n {wire_all*0.19324f}
+cw_all_197 0 xcore.xchi.eg_n {wire_all*0.19324f}
+cw_all_198 0 rfi_p {wire_all*0.05601f}
+cw_all_199 0 xcore.xchi.em {wire_all*0.00942f}
+cw_all_200 0 xcore.xchi.eg_p {wire_all*0.19324f}
+cw_all_201 0 xcore.xchi.em {wire_all*0.09625f}
+cw_all_202 0 rfi_n {wire_all*0.05601f}
+cw_all_203 0 xcore.xchi.eg_p {wire_all*0.03491f}
+cw_all_204 0 xcore.xchi.em {wire_all*0.00942f}
+cw_all_205 0 vdd {wire_all*0.47003f}
+cw_all_206 rfi_n rfi_p {wire_all*5.58037f}
+cw_all_207 rfi_n rfq_n {wire_all*0.02587f}
+cw_all_208 rfi_n rfq_p {wire_all*0.00103f}
+cw_all_209 rfi_n xcore.xchi.cg_n {wire_all*0.12944f}
+cw_all_210 rfi_n xcore.xchi.cg_p {wire_all*0.05245f}
+cw_all_211 rfi_n xcore.xchi.eg_n {wire_all*1.10282f}
+cw_all_212 rfi_n xcore.xchi.eg_p {wire_all*4.76786f}
+cw_all_213 rfi_n xcore.xchi.em {wire_all*0.02559f}
+cw_all_214 rfi_p rfq_n {wire_all*0.00103f}
+cw_all_215 rfi_p rfq_p {wire_all*0.63108f}
+cw_all_216 rfi_p xcore.xchi.cg_n {wire_all*0.61853f}
+cw_all_217 rfi_p xcore.xchi.cg_p {wire_all*0.32898f}
+cw_all_218 rfi_p xcore.xchi.eg_n {wire_all*0.57485f}
+cw_all_219 rfi_p xcore.xchi.eg_p {wire_all*1.21647f}
+cw_all_220 rfi_p xcore.xchi.em {wire_all*0.02545f}
+cw_all_221 rfq_n rfq_p {wire_all*5.58037f}
+cw_all_222 rfq_n xcore.xchq.cg_n {wire_all*0.12944f}
+cw_all_223 rfq_n xcore.xchq.cg_p {wire_all*0.05245f}
+cw_all_224 rfq_n xcore.xchq.eg_n {wire_all*1.10282f}
+cw_all_225 rfq_n xcore.xchq.eg_p {wire_all*4.76786f}
+cw_all_226 rfq_n xcore.xchq.em {wire_all*0.02559f}
+cw_all_227 rfq_p xcore.xchq.cg_n {wire_all*0.61853f}
+cw_all_228 rfq_p xcore.xchq.cg_p {wire_all*0.32898f}
+cw_all_229 rfq_p xcore.xchq.eg_n {wire_all*0.57485f}
+cw_all_230 rfq_p xcore.xchq.eg_p {wire_all*1.21647f}
+cw_all_231 rfq_p xcore.xchq.em {wire_all*0.02545f}
+cw_all_232 xcore.xchi.cg_n xcore.xchi.cg_p {wire_all*1.56686f}
+cw_all_233 xcore.xchi.cg_n xcore.xchi.eg_n {wire_all*1.87063f}
+cw_all_234 xcore.xchi.cg_n xcore.xchi.eg_p {wire_all*0.07401f}
+cw_all_235 xcore.xchi.cg_p xcore.xchi.eg_n {wire_all*1.98342f}
+cw_all_236 xcore.xchi.cg_p xcore.xchi.eg_p {wire_all*1.05374f}
+cw_all_237 xcore.xchi.eg_n xcore.xchi.eg_p {wire_all*6.20291f}
+cw_all_238 xcore.xchi.eg_n xcore.xchi.em {wire_all*0.23667f}
+cw_all_239 xcore.xchi.eg_n xcore.xchq.eg_n {wire_all*0.02873f}
+cw_all_240 xcore.xchi.eg_p xcore.xchi.em {wire_all*0.44595f}
+cw_all_241 xcore.xchi.eg_p xcore.xchq.eg_p {wire_all*0.00762f}
+cw_all_242 xcore.xchi.em xcore.xchq.em {wire_all*0.00174f}
+cw_all_243 xcore.xchq.cg_n xcore.xchq.cg_p {wire_all*1.56686f}
+cw_all_244 xcore.xchq.cg_n xcore.xchq.eg_n {wire_all*1.87063f}
+cw_all_245 xcore.xchq.cg_n xcore.xchq.eg_p {wire_all*0.07401f}
+cw_all_246 xcore.xchq.cg_p xcore.xchq.eg_n {wire_all*1.98342f}
+cw_all_247 xcore.xchq.cg_p xcore.xchq.eg_p {wire_all*1.05374f}
+cw_all_248 xcore.xchq.eg_n xcore.xchq.eg_p {wire_all*6.20291f}
+cw_all_249 xcore.xchq.eg_n xcore.xchq.em {wire_all*0.23667f}
+cw_all_250 xcore.xchq.eg_p xcore.xchq.em {wire_all*0.44595f}

@@ -33,15 +33,18 @@ def schematic_node(net, instance="xcore"):
 
 
 REST = "rest"
+EVERY = "all"
 
 
 def group_cards(pairs, group):
     """Capacitor cards for every extracted capacitance that touches a net of group, scaled by wire_<group>.
 
-    The group rest holds every capacitance that touches none of the named
-    groups (RF inputs, emitters, mirror and rail nets).
+    A capacitance between two groups belongs to both. The group rest holds
+    every capacitance that touches none of the named groups (RF inputs,
+    emitters, mirror and rail nets), and the group all every capacitance
+    once.
     """
-    if group not in GROUPS and group != REST:
+    if group not in GROUPS and group not in (REST, EVERY):
         raise MeasureError(f"unknown net group '{group}'")
     grouped = {net for nets in GROUPS.values() for net in nets}
     cards = []
@@ -50,7 +53,7 @@ def group_cards(pairs, group):
         if group == REST:
             if first in grouped or second in grouped:
                 continue
-        elif first not in GROUPS[group] and second not in GROUPS[group]:
+        elif group != EVERY and first not in GROUPS[group] and second not in GROUPS[group]:
             continue
         one, two = schematic_node(first), schematic_node(second)
         if one == two or not femto > 0:
@@ -66,7 +69,7 @@ def include(netlist):
     """The text of corealone_wiring.inc from an extracted core netlist."""
     pairs = wiring(netlist)
     lines = ["* corealone_wiring.inc   Extracted core wiring capacitance by net group", ""]
-    for group in (*GROUPS, REST):
+    for group in (*GROUPS, REST, EVERY):
         cards, total = group_cards(pairs, group)
         lines += [f"* {group} nets, {total:.1f} fF", *cards, ""]
     return "\n".join(lines)

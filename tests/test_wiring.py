@@ -60,6 +60,15 @@ def test_rest_group_skips_every_named_group(tmp_path):
     assert cards == ["cw_rest_0 rfi_p xcore.xchi.eg_p {wire_rest*0.7f}"]
 
 
+def test_all_group_counts_each_capacitance_once(tmp_path):
+    pairs = wiring.wiring(write(tmp_path))
+    cards, total = wiring.group_cards(pairs, "all")
+    assert total == pytest.approx(2 + 5 + 1 + 0.5 + 3 + 4 + 0.7)
+    assert len(cards) == 7
+    parts = sum(wiring.group_cards(pairs, group)[1] for group in ("ce", "cg", "lo", "ld", "rest"))
+    assert parts == pytest.approx(total + 2 + 1 + 3)
+
+
 def test_empty_or_unknown_group_fails(tmp_path):
     pairs = wiring.wiring(write(tmp_path))
     with pytest.raises(MeasureError):
