@@ -14,18 +14,20 @@
 * match and a DC block, into each channel. The gain is read at the load nodes, ahead of the
 * followers, over the mixer bench's window.
 *
-* wire_ce, wire_cg, wire_lo and wire_ld add the extracted wiring capacitance
-* of one net group, wire_rest that of every other net and wire_all all of
-* it once, to a schematic run (corealone_wiring.inc, made by python3 -m
-* rusqa.wiring from the extracted netlist of a run). A capacitance between
-* two groups belongs to both. They must stay 0 on the extracted core.
+* wire_ce, wire_cg, wire_lo, wire_ld, wire_rf and wire_eg (transconductor
+* emitters) add the extracted wiring capacitance of one net group to a
+* schematic run, wire_rest that of every other net and wire_all all of it
+* once (corealone_wiring.inc, made by python3 -m rusqa.wiring from the
+* extracted netlist of a run). A capacitance between two groups belongs to
+* both. They must stay 0 on the extracted core.
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
 .param swing=0.3 lag=150 rlo=50
 .param emf_l=0.5 emf_u=0.5
 .param rf_emf=8.94m
-.param wire_ce=0 wire_cg=0 wire_lo=0 wire_ld=0 wire_rest=0 wire_all=0
+.param wire_ce=0 wire_cg=0 wire_lo=0 wire_ld=0 wire_rf=0 wire_eg=0
+.param wire_rest=0 wire_all=0
 
 .csparam lo_hz={flo}
 .csparam swing_v={swing}

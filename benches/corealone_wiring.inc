@@ -246,92 +246,134 @@ cw_ld_57 ldq_p vdd {wire_ld*1.87063f}
 cw_ld_58 ldq_p xcore.xchq.cg_n {wire_ld*0.49502f}
 cw_ld_59 ldq_p xcore.xchq.cg_p {wire_ld*0.04418f}
 
-* rest nets, 164.9 fF
+* rf nets, 38.6 fF
+cw_rf_0 0 rfi_n {wire_rf*1.55666f}
+cw_rf_1 0 rfi_p {wire_rf*1.63631f}
+cw_rf_2 0 rfq_n {wire_rf*1.55666f}
+cw_rf_3 0 rfq_p {wire_rf*1.63631f}
+cw_rf_4 igm_i rfi_n {wire_rf*0.7753f}
+cw_rf_5 igm_i rfi_p {wire_rf*0.41815f}
+cw_rf_6 igm_q rfq_n {wire_rf*0.7753f}
+cw_rf_7 igm_q rfq_p {wire_rf*0.41815f}
+cw_rf_8 lol_n rfi_n {wire_rf*0.00809f}
+cw_rf_9 lol_n rfi_p {wire_rf*0.02357f}
+cw_rf_10 lol_n rfq_n {wire_rf*0.00811f}
+cw_rf_11 lol_n rfq_p {wire_rf*0.0236f}
+cw_rf_12 lol_p rfi_p {wire_rf*0.00431f}
+cw_rf_13 lol_p rfq_p {wire_rf*0.0043f}
+cw_rf_14 0 rfq_p {wire_rf*0.05601f}
+cw_rf_15 0 rfq_n {wire_rf*0.05601f}
+cw_rf_16 0 rfi_p {wire_rf*0.05601f}
+cw_rf_17 0 rfi_n {wire_rf*0.05601f}
+cw_rf_18 rfi_n rfi_p {wire_rf*5.58037f}
+cw_rf_19 rfi_n rfq_n {wire_rf*0.02587f}
+cw_rf_20 rfi_n rfq_p {wire_rf*0.00103f}
+cw_rf_21 rfi_n xcore.xchi.cg_n {wire_rf*0.12944f}
+cw_rf_22 rfi_n xcore.xchi.cg_p {wire_rf*0.05245f}
+cw_rf_23 rfi_n xcore.xchi.eg_n {wire_rf*1.10282f}
+cw_rf_24 rfi_n xcore.xchi.eg_p {wire_rf*4.76786f}
+cw_rf_25 rfi_n xcore.xchi.em {wire_rf*0.02559f}
+cw_rf_26 rfi_p rfq_n {wire_rf*0.00103f}
+cw_rf_27 rfi_p rfq_p {wire_rf*0.63108f}
+cw_rf_28 rfi_p xcore.xchi.cg_n {wire_rf*0.61853f}
+cw_rf_29 rfi_p xcore.xchi.cg_p {wire_rf*0.32898f}
+cw_rf_30 rfi_p xcore.xchi.eg_n {wire_rf*0.57485f}
+cw_rf_31 rfi_p xcore.xchi.eg_p {wire_rf*1.21647f}
+cw_rf_32 rfi_p xcore.xchi.em {wire_rf*0.02545f}
+cw_rf_33 rfq_n rfq_p {wire_rf*5.58037f}
+cw_rf_34 rfq_n xcore.xchq.cg_n {wire_rf*0.12944f}
+cw_rf_35 rfq_n xcore.xchq.cg_p {wire_rf*0.05245f}
+cw_rf_36 rfq_n xcore.xchq.eg_n {wire_rf*1.10282f}
+cw_rf_37 rfq_n xcore.xchq.eg_p {wire_rf*4.76786f}
+cw_rf_38 rfq_n xcore.xchq.em {wire_rf*0.02559f}
+cw_rf_39 rfq_p xcore.xchq.cg_n {wire_rf*0.61853f}
+cw_rf_40 rfq_p xcore.xchq.cg_p {wire_rf*0.32898f}
+cw_rf_41 rfq_p xcore.xchq.eg_n {wire_rf*0.57485f}
+cw_rf_42 rfq_p xcore.xchq.eg_p {wire_rf*1.21647f}
+cw_rf_43 rfq_p xcore.xchq.em {wire_rf*0.02545f}
+
+* eg nets, 83.4 fF
+cw_eg_0 0 xcore.xchi.eg_n {wire_eg*9.56491f}
+cw_eg_1 0 xcore.xchi.eg_p {wire_eg*10.1103f}
+cw_eg_2 0 xcore.xchq.eg_n {wire_eg*9.56491f}
+cw_eg_3 0 xcore.xchq.eg_p {wire_eg*10.1103f}
+cw_eg_4 igm_i xcore.xchi.eg_n {wire_eg*1.00898f}
+cw_eg_5 igm_i xcore.xchi.eg_p {wire_eg*0.55144f}
+cw_eg_6 igm_q xcore.xchq.eg_n {wire_eg*1.00898f}
+cw_eg_7 igm_q xcore.xchq.eg_p {wire_eg*0.55144f}
+cw_eg_8 lol_n xcore.xchi.eg_n {wire_eg*0.05019f}
+cw_eg_9 lol_n xcore.xchi.eg_p {wire_eg*0.0147f}
+cw_eg_10 lol_n xcore.xchq.eg_n {wire_eg*0.05019f}
+cw_eg_11 lol_n xcore.xchq.eg_p {wire_eg*0.01482f}
+cw_eg_12 lol_p xcore.xchi.eg_n {wire_eg*0.04263f}
+cw_eg_13 lol_p xcore.xchi.eg_p {wire_eg*0.00638f}
+cw_eg_14 lol_p xcore.xchq.eg_n {wire_eg*0.04263f}
+cw_eg_15 lol_p xcore.xchq.eg_p {wire_eg*0.00638f}
+cw_eg_16 0 xcore.xchq.eg_n {wire_eg*0.19324f}
+cw_eg_17 0 xcore.xchq.eg_n {wire_eg*0.19324f}
+cw_eg_18 0 xcore.xchq.eg_p {wire_eg*0.19324f}
+cw_eg_19 0 xcore.xchq.eg_p {wire_eg*0.03491f}
+cw_eg_20 0 xcore.xchq.eg_p {wire_eg*0.19324f}
+cw_eg_21 0 xcore.xchi.eg_p {wire_eg*0.19324f}
+cw_eg_22 0 xcore.xchi.eg_n {wire_eg*0.19324f}
+cw_eg_23 0 xcore.xchi.eg_n {wire_eg*0.19324f}
+cw_eg_24 0 xcore.xchi.eg_p {wire_eg*0.19324f}
+cw_eg_25 0 xcore.xchi.eg_p {wire_eg*0.03491f}
+cw_eg_26 rfi_n xcore.xchi.eg_n {wire_eg*1.10282f}
+cw_eg_27 rfi_n xcore.xchi.eg_p {wire_eg*4.76786f}
+cw_eg_28 rfi_p xcore.xchi.eg_n {wire_eg*0.57485f}
+cw_eg_29 rfi_p xcore.xchi.eg_p {wire_eg*1.21647f}
+cw_eg_30 rfq_n xcore.xchq.eg_n {wire_eg*1.10282f}
+cw_eg_31 rfq_n xcore.xchq.eg_p {wire_eg*4.76786f}
+cw_eg_32 rfq_p xcore.xchq.eg_n {wire_eg*0.57485f}
+cw_eg_33 rfq_p xcore.xchq.eg_p {wire_eg*1.21647f}
+cw_eg_34 xcore.xchi.cg_n xcore.xchi.eg_n {wire_eg*1.87063f}
+cw_eg_35 xcore.xchi.cg_n xcore.xchi.eg_p {wire_eg*0.07401f}
+cw_eg_36 xcore.xchi.cg_p xcore.xchi.eg_n {wire_eg*1.98342f}
+cw_eg_37 xcore.xchi.cg_p xcore.xchi.eg_p {wire_eg*1.05374f}
+cw_eg_38 xcore.xchi.eg_n xcore.xchi.eg_p {wire_eg*6.20291f}
+cw_eg_39 xcore.xchi.eg_n xcore.xchi.em {wire_eg*0.23667f}
+cw_eg_40 xcore.xchi.eg_n xcore.xchq.eg_n {wire_eg*0.02873f}
+cw_eg_41 xcore.xchi.eg_p xcore.xchi.em {wire_eg*0.44595f}
+cw_eg_42 xcore.xchi.eg_p xcore.xchq.eg_p {wire_eg*0.00762f}
+cw_eg_43 xcore.xchq.cg_n xcore.xchq.eg_n {wire_eg*1.87063f}
+cw_eg_44 xcore.xchq.cg_n xcore.xchq.eg_p {wire_eg*0.07401f}
+cw_eg_45 xcore.xchq.cg_p xcore.xchq.eg_n {wire_eg*1.98342f}
+cw_eg_46 xcore.xchq.cg_p xcore.xchq.eg_p {wire_eg*1.05374f}
+cw_eg_47 xcore.xchq.eg_n xcore.xchq.eg_p {wire_eg*6.20291f}
+cw_eg_48 xcore.xchq.eg_n xcore.xchq.em {wire_eg*0.23667f}
+cw_eg_49 xcore.xchq.eg_p xcore.xchq.em {wire_eg*0.44595f}
+
+* rest nets, 70.8 fF
 cw_rest_0 0 igm_i {wire_rest*6.49617f}
 cw_rest_1 0 igm_q {wire_rest*6.49617f}
-cw_rest_2 0 rfi_n {wire_rest*1.55666f}
-cw_rest_3 0 rfi_p {wire_rest*1.63631f}
-cw_rest_4 0 rfq_n {wire_rest*1.55666f}
-cw_rest_5 0 rfq_p {wire_rest*1.63631f}
-cw_rest_6 0 vdd {wire_rest*30.8446f}
-cw_rest_7 0 xcore.xchi.eg_n {wire_rest*9.56491f}
-cw_rest_8 0 xcore.xchi.eg_p {wire_rest*10.1103f}
-cw_rest_9 0 xcore.xchi.em {wire_rest*4.37665f}
-cw_rest_10 0 xcore.xchq.eg_n {wire_rest*9.56491f}
-cw_rest_11 0 xcore.xchq.eg_p {wire_rest*10.1103f}
-cw_rest_12 0 xcore.xchq.em {wire_rest*4.37665f}
-cw_rest_13 igm_i igm_q {wire_rest*0.00587f}
-cw_rest_14 igm_i 0 {wire_rest*0.00599f}
-cw_rest_15 igm_i 0 {wire_rest*0.15422f}
-cw_rest_16 igm_i 0 {wire_rest*0.12854f}
-cw_rest_17 igm_i rfi_n {wire_rest*0.7753f}
-cw_rest_18 igm_i rfi_p {wire_rest*0.41815f}
-cw_rest_19 igm_i xcore.xchi.eg_n {wire_rest*1.00898f}
-cw_rest_20 igm_i xcore.xchi.eg_p {wire_rest*0.55144f}
-cw_rest_21 igm_i xcore.xchi.em {wire_rest*6.78736f}
-cw_rest_22 igm_q 0 {wire_rest*0.15422f}
-cw_rest_23 igm_q 0 {wire_rest*0.12854f}
-cw_rest_24 igm_q 0 {wire_rest*0.00599f}
-cw_rest_25 igm_q rfq_n {wire_rest*0.7753f}
-cw_rest_26 igm_q rfq_p {wire_rest*0.41815f}
-cw_rest_27 igm_q xcore.xchq.eg_n {wire_rest*1.00898f}
-cw_rest_28 igm_q xcore.xchq.eg_p {wire_rest*0.55144f}
-cw_rest_29 igm_q xcore.xchq.em {wire_rest*6.78736f}
-cw_rest_30 0 vdd {wire_rest*0.47446f}
-cw_rest_31 0 vdd {wire_rest*0.47071f}
-cw_rest_32 0 xcore.xchq.eg_n {wire_rest*0.19324f}
-cw_rest_33 0 vdd {wire_rest*0.47892f}
-cw_rest_34 0 xcore.xchq.eg_n {wire_rest*0.19324f}
-cw_rest_35 0 rfq_p {wire_rest*0.05601f}
-cw_rest_36 0 xcore.xchq.em {wire_rest*0.00942f}
-cw_rest_37 0 xcore.xchq.eg_p {wire_rest*0.19324f}
-cw_rest_38 0 vdd {wire_rest*0.47003f}
-cw_rest_39 0 xcore.xchq.em {wire_rest*0.09625f}
-cw_rest_40 0 rfq_n {wire_rest*0.05601f}
-cw_rest_41 0 xcore.xchq.eg_p {wire_rest*0.03491f}
-cw_rest_42 0 xcore.xchq.em {wire_rest*0.00942f}
-cw_rest_43 0 xcore.xchq.eg_p {wire_rest*0.19324f}
-cw_rest_44 0 vdd {wire_rest*0.47446f}
-cw_rest_45 0 xcore.xchi.eg_p {wire_rest*0.19324f}
-cw_rest_46 0 vdd {wire_rest*0.47071f}
-cw_rest_47 0 vdd {wire_rest*0.47892f}
-cw_rest_48 0 xcore.xchi.eg_n {wire_rest*0.19324f}
-cw_rest_49 0 xcore.xchi.eg_n {wire_rest*0.19324f}
-cw_rest_50 0 rfi_p {wire_rest*0.05601f}
-cw_rest_51 0 xcore.xchi.em {wire_rest*0.00942f}
-cw_rest_52 0 xcore.xchi.eg_p {wire_rest*0.19324f}
-cw_rest_53 0 xcore.xchi.em {wire_rest*0.09625f}
-cw_rest_54 0 rfi_n {wire_rest*0.05601f}
-cw_rest_55 0 xcore.xchi.eg_p {wire_rest*0.03491f}
-cw_rest_56 0 xcore.xchi.em {wire_rest*0.00942f}
-cw_rest_57 0 vdd {wire_rest*0.47003f}
-cw_rest_58 rfi_n rfi_p {wire_rest*5.58037f}
-cw_rest_59 rfi_n rfq_n {wire_rest*0.02587f}
-cw_rest_60 rfi_n rfq_p {wire_rest*0.00103f}
-cw_rest_61 rfi_n xcore.xchi.eg_n {wire_rest*1.10282f}
-cw_rest_62 rfi_n xcore.xchi.eg_p {wire_rest*4.76786f}
-cw_rest_63 rfi_n xcore.xchi.em {wire_rest*0.02559f}
-cw_rest_64 rfi_p rfq_n {wire_rest*0.00103f}
-cw_rest_65 rfi_p rfq_p {wire_rest*0.63108f}
-cw_rest_66 rfi_p xcore.xchi.eg_n {wire_rest*0.57485f}
-cw_rest_67 rfi_p xcore.xchi.eg_p {wire_rest*1.21647f}
-cw_rest_68 rfi_p xcore.xchi.em {wire_rest*0.02545f}
-cw_rest_69 rfq_n rfq_p {wire_rest*5.58037f}
-cw_rest_70 rfq_n xcore.xchq.eg_n {wire_rest*1.10282f}
-cw_rest_71 rfq_n xcore.xchq.eg_p {wire_rest*4.76786f}
-cw_rest_72 rfq_n xcore.xchq.em {wire_rest*0.02559f}
-cw_rest_73 rfq_p xcore.xchq.eg_n {wire_rest*0.57485f}
-cw_rest_74 rfq_p xcore.xchq.eg_p {wire_rest*1.21647f}
-cw_rest_75 rfq_p xcore.xchq.em {wire_rest*0.02545f}
-cw_rest_76 xcore.xchi.eg_n xcore.xchi.eg_p {wire_rest*6.20291f}
-cw_rest_77 xcore.xchi.eg_n xcore.xchi.em {wire_rest*0.23667f}
-cw_rest_78 xcore.xchi.eg_n xcore.xchq.eg_n {wire_rest*0.02873f}
-cw_rest_79 xcore.xchi.eg_p xcore.xchi.em {wire_rest*0.44595f}
-cw_rest_80 xcore.xchi.eg_p xcore.xchq.eg_p {wire_rest*0.00762f}
-cw_rest_81 xcore.xchi.em xcore.xchq.em {wire_rest*0.00174f}
-cw_rest_82 xcore.xchq.eg_n xcore.xchq.eg_p {wire_rest*6.20291f}
-cw_rest_83 xcore.xchq.eg_n xcore.xchq.em {wire_rest*0.23667f}
-cw_rest_84 xcore.xchq.eg_p xcore.xchq.em {wire_rest*0.44595f}
+cw_rest_2 0 vdd {wire_rest*30.8446f}
+cw_rest_3 0 xcore.xchi.em {wire_rest*4.37665f}
+cw_rest_4 0 xcore.xchq.em {wire_rest*4.37665f}
+cw_rest_5 igm_i igm_q {wire_rest*0.00587f}
+cw_rest_6 igm_i 0 {wire_rest*0.00599f}
+cw_rest_7 igm_i 0 {wire_rest*0.15422f}
+cw_rest_8 igm_i 0 {wire_rest*0.12854f}
+cw_rest_9 igm_i xcore.xchi.em {wire_rest*6.78736f}
+cw_rest_10 igm_q 0 {wire_rest*0.15422f}
+cw_rest_11 igm_q 0 {wire_rest*0.12854f}
+cw_rest_12 igm_q 0 {wire_rest*0.00599f}
+cw_rest_13 igm_q xcore.xchq.em {wire_rest*6.78736f}
+cw_rest_14 0 vdd {wire_rest*0.47446f}
+cw_rest_15 0 vdd {wire_rest*0.47071f}
+cw_rest_16 0 vdd {wire_rest*0.47892f}
+cw_rest_17 0 xcore.xchq.em {wire_rest*0.00942f}
+cw_rest_18 0 vdd {wire_rest*0.47003f}
+cw_rest_19 0 xcore.xchq.em {wire_rest*0.09625f}
+cw_rest_20 0 xcore.xchq.em {wire_rest*0.00942f}
+cw_rest_21 0 vdd {wire_rest*0.47446f}
+cw_rest_22 0 vdd {wire_rest*0.47071f}
+cw_rest_23 0 vdd {wire_rest*0.47892f}
+cw_rest_24 0 xcore.xchi.em {wire_rest*0.00942f}
+cw_rest_25 0 xcore.xchi.em {wire_rest*0.09625f}
+cw_rest_26 0 xcore.xchi.em {wire_rest*0.00942f}
+cw_rest_27 0 vdd {wire_rest*0.47003f}
+cw_rest_28 xcore.xchi.em xcore.xchq.em {wire_rest*0.00174f}
 
 * all nets, 397.2 fF
 cw_all_0 cei_n cei_p {wire_all*0.64913f}

@@ -12,6 +12,8 @@ GROUPS = {
     "cg": ("xchi_cg_p", "xchi_cg_n", "xchq_cg_p", "xchq_cg_n", "cgi_p", "cgi_n", "cgq_p", "cgq_n"),
     "lo": ("lol_p", "lol_n", "lou_p", "lou_n"),
     "ld": ("ifi_p", "ifi_n", "ifq_p", "ifq_n"),
+    "rf": ("rfi_p", "rfi_n", "rfq_p", "rfq_n"),
+    "eg": ("xchi_eg_p", "xchi_eg_n", "xchq_eg_p", "xchq_eg_n"),
 }
 CHANNELS = ("xchi_", "xchq_")
 # core ports whose nets have other names in the core-alone bench
@@ -40,8 +42,8 @@ def group_cards(pairs, group):
     """Capacitor cards for every extracted capacitance that touches a net of group, scaled by wire_<group>.
 
     A capacitance between two groups belongs to both. The group rest holds
-    every capacitance that touches none of the named groups (RF inputs,
-    emitters, mirror and rail nets), and the group all every capacitance
+    every capacitance that touches none of the named groups (mirror, rail
+    and floating nets), and the group all every capacitance
     once.
     """
     if group not in GROUPS and group not in (REST, EVERY):

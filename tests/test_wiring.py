@@ -15,7 +15,7 @@ Cw2 xchi_cg_p lol_n 1f
 Cw3 net_4_5 xchq_cg_n 0.5f
 Cw4 lol_p ifi_p 3f
 Cw5 lol_p vdd 4f
-Cw6 xchi_eg_p rfi_p 0.7f
+Cw6 xchi_em igm_i 0.7f
 Cw7 net_1_2 gnd 0.1f
 .ends rusqa_core
 """
@@ -57,7 +57,7 @@ def test_lo_group_reaches_load_and_rail(tmp_path):
 def test_rest_group_skips_every_named_group(tmp_path):
     cards, total = wiring.group_cards(wiring.wiring(write(tmp_path)), "rest")
     assert total == pytest.approx(0.7)
-    assert cards == ["cw_rest_0 rfi_p xcore.xchi.eg_p {wire_rest*0.7f}"]
+    assert cards == ["cw_rest_0 igm_i xcore.xchi.em {wire_rest*0.7f}"]
 
 
 def test_all_group_counts_each_capacitance_once(tmp_path):
