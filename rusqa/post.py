@@ -53,7 +53,8 @@ def mixer(folder):
     time, traces = measure.read_columns(Path(folder, "mixer.txt"), 12)
     if_i, if_q, lo_lower, lo_upper, idd, ilo, vdd, vlo, *drops = traces
     start, stop = window(time)
-    phasor_i, phasor_q = if_phasor(time, if_i), if_phasor(time, if_q)
+    offset_i, phasor_i = measure.fitted_terms(time, if_i, measure.IF_HZ, start, stop)
+    offset_q, phasor_q = measure.fitted_terms(time, if_q, measure.IF_HZ, start, stop)
     imbalance, phase_error = measure.iq_errors(phasor_i, phasor_q)
 
     def mean(trace):
@@ -69,7 +70,16 @@ def mixer(folder):
         "load_drop_min_v": min(mean(drop) for drop in drops),
         "lo_swing_lower_v": abs(measure.phasor(time, lo_lower, lo_hz, stop, periods=periods)) / 2,
         "lo_swing_upper_v": abs(measure.phasor(time, lo_upper, lo_hz, stop, periods=periods)) / 2,
+        "offset_nominal_mv": 1e3 * measure.worst_magnitude([offset_i, offset_q]),
     }
+
+
+def corealone(folder):
+    """Gains at the load nodes and the LO swing a side of the core-alone bench."""
+    lo_hz = need(read_log(Path(folder, "run.log")), "lo_hz")
+    time, (load_i, load_q, lo_lower, lo_upper) = measure.read_columns(Path(folder, "corealone.txt"), 4)
+    return {"cg_i_db": measure.gain_db(if_phasor(time, load_i)), "cg_q_db": measure.gain_db(if_phasor(time, load_q)),
+            **lo_swings(time, lo_lower, lo_upper, lo_hz)}
 
 
 def inphase(folder):
@@ -131,6 +141,56 @@ def settle(folder):
     return figures
 
 
+def iq_figures(time, traces, start, stop, drift=False):
+    """Gains, imbalance and phase error of the I and Q traces fitted over start to stop."""
+    phasors = [measure.fitted_terms(time, trace, measure.IF_HZ, start, stop, drift)[1] for trace in traces]
+    imbalance, phase_error = measure.iq_errors(*phasors)
+    return {"cg_i_db": measure.gain_db(phasors[0]), "cg_q_db": measure.gain_db(phasors[1]),
+            "gain_imbalance_db": imbalance, "phase_error_deg": phase_error}
+
+
+# ends of the mixer bench's run and of the agree bench's shortened copy
+MIXER_STOP_S = 2.87e-9
+AGREE_STOP_S = 2.034e-9
+WINDOW_LIMITS = {"cg_i_db": 0.1, "cg_q_db": 0.1, "gain_imbalance_db": 0.05, "phase_error_deg": 0.3}
+
+
+def window_check(folder):
+    """The mixer bench's IF window, with and without a drift term, against the last whole IF period.
+
+    Each figure is printed as read in the bench's window (short), with a
+    drift term in the same window (drift), in the agree bench's 65 LO
+    periods after the same settling (agree) and over the whole IF period
+    that ends the run (whole). The shifts are the short and drift readings less
+    the whole one, and window_worst_ratio is the largest shift of the short
+    reading over its tolerance.
+    """
+    time, traces = measure.read_columns(Path(folder, "window.txt"), 2)
+    stop = float(time[-1])
+    if stop - 1 / measure.IF_HZ < MIXER_STOP_S:
+        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a whole IF period after the bench's window")
+    agree_span = measure.AGREE_PERIODS / need(read_log(Path(folder, "run.log")), "lo_hz")
+    readings = {
+        "short": iq_figures(time, traces, MIXER_STOP_S - measure.WINDOW_S, MIXER_STOP_S),
+        "agree": iq_figures(time, traces, AGREE_STOP_S - agree_span, AGREE_STOP_S),
+        "drift": iq_figures(time, traces, MIXER_STOP_S - measure.WINDOW_S, MIXER_STOP_S, drift=True),
+        "whole": iq_figures(time, traces, stop - 1 / measure.IF_HZ, stop),
+    }
+    figures = {}
+    for tag, reading in readings.items():
+        for name, value in reading.items():
+            figures[f"{tag}_{name}"] = value
+    ratios = []
+    for tag in ("short", "agree", "drift"):
+        for name, tolerance in WINDOW_LIMITS.items():
+            shift = readings[tag][name] - readings["whole"][name]
+            figures[f"{tag}_shift_{name}"] = shift
+            if tag == "short":
+                ratios.append(abs(shift) / tolerance)
+    figures["window_worst_ratio"] = max(ratios)
+    return figures
+
+
 def noise(folder):
     """DSB noise figure estimate of each channel from the held-LO phases, and the worse channel.
 
@@ -183,10 +243,19 @@ def wiring(netlist, cell="rusqa_core"):
     return pairs
 
 
+def lo_swings(time, lower, upper, lo_hz=measure.LO_HZ):
+    """LO swing a side at the quad bases, the fundamental over whole LO periods of the window."""
+    start, stop = window(time)
+    periods = math.floor(lo_hz * measure.WINDOW_S)
+    return {"lo_swing_lower_v": abs(measure.phasor(time, lower, lo_hz, stop, periods=periods)) / 2,
+            "lo_swing_upper_v": abs(measure.phasor(time, upper, lo_hz, stop, periods=periods)) / 2}
+
+
 def core(folder):
-    """The LO nets' wiring capacitance to every ce and cg net, and its worst imbalances."""
+    """The LO nets' wiring capacitance to every ce and cg net, its worst imbalances, and the LO swing."""
     pairs = wiring(Path(folder, "cells.spice"))
-    figures = {}
+    time, (lower, upper) = measure.read_columns(Path(folder, "core_lo.txt"), 2)
+    figures = lo_swings(time, lower, upper)
     for lo in LO_NETS:
         for label, net in NODE_NETS.items():
             figures[f"c_{lo}_{label}_ff"] = pairs.get(tuple(sorted((lo, net))), 0.0)
@@ -200,7 +269,7 @@ def core(folder):
     return figures
 
 
-KINDS = {"core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
+KINDS = {"corealone": corealone, "window": window_check, "core": core, "noise": noise, "startup": startup, "settle": settle, "switching": switching, "mixer": mixer, "inphase": inphase, "phase": phase, "offset": offset}
 
 
 def main(argv):
