@@ -141,11 +141,9 @@ X_IF    = {"if_p": X_EDGE - PITCH, "if_n": X_EDGE - 2 * PITCH}
 X_SHIELD, Y_SHIELD = -SPINE - 0.35, row(7) + 1.0
 X_LO    = column(3) + CE_LINE - 0.7    # LO tracks reach past the outer column's lines
 
-# LO risers on the spine, global x. Each net sees the same crossings over both
-# channels. The halves of a pair sit close, and the nearer half of each pair
-# is the one whose coupling to the ce lines of column 0 cancels the other
-# pair's in the IF offset.
-RISER = {"lol_p": -1.5, "lol_n": -0.9, "lou_p": 0.9, "lou_n": 1.5}
+# LO risers on the spine, global x; each net sees the same crossings over both
+# channels, and lol_p meets lou_n as lol_n meets lou_p
+RISER = {"lol_p": -2.1, "lou_n": -0.7, "lou_p": 0.7, "lol_n": 2.1}
 
 # transconductor nets down the spine edge, channel x
 X_DOWN = {"rf_p": -0.5, "rf_n": -1.3, "eg_p": -2.1, "eg_n": -2.9}
