@@ -761,8 +761,8 @@ The LO ports, like the RF ports, must be driven through a DC block, because
 the LO buffer's input attenuator returns to its bias node. The core also
 brings out the upper quads' common-emitter nodes (cei_p, cei_n, ceq_p and
 ceq_n), left unconnected in top/rusqa.sp, and the lower quads' cg nodes
-(cgi_p, cgi_n, cgq_p and cgq_n), each pair tuned at the RF by a lumped
-inductor outside the drawn core.
+(cgi_p, cgi_n, cgq_p and cgq_n), each pair tuned at the RF by lumped
+inductors and a series capacitor outside the drawn core.
 """
 
 TRIM_NOTES = """

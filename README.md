@@ -58,8 +58,9 @@ ceq_p and ceq_n bring out the upper quads' common-emitter nodes, so that
 peaking inductors can be added outside the drawn core and so that the
 cepole block run can reach the node. In top/rusqa.sp they are left
 unconnected. cgi_p, cgi_n, cgq_p and cgq_n bring out the lower quads' cg
-nodes, and top/rusqa.sp tunes each pair at the RF with a lumped inductor
-between its two halves. The LO ports, like the RF ports, must be driven through a DC
+nodes, and top/rusqa.sp tunes each pair at the RF with lumped inductors
+between its two halves, in series with a capacitor that blocks DC and the
+IF. The LO ports, like the RF ports, must be driven through a DC
 block, because the LO buffer's input attenuator returns to its bias node.
 
 The LO trim pins select the LO-buffer bias. The sixteen main units of each
@@ -326,7 +327,7 @@ in signoff/pending, which CI prints.
 signoff renames a probe of an extracted cell's inner net only where the
 cell's instance begins the probe's path, and the mixer decks reach the core
 as xrx.xmix.xcore. The probe generator therefore writes the extracted names
-itself (xcore.xchi_cg_p), and a `--schematic` run of the mixer bench needs
+itself (xcore.xchi_eg_p), and a `--schematic` run of the mixer bench needs
 the copy that `make schematic` makes. This stands on the pending list as a
 tool row.
 
@@ -341,12 +342,25 @@ The Q channel is the mirror image of the I channel about the LO spine.
 
 Each channel's quads form one array of four HBT columns and eight rows
 beside the spine, lower and upper rows alternating, so that each upper
-switch sits on the lower switch that feeds it. Each switch's four instances
-sit in diagonal 2 by 2 blocks and share the array's centre. The
-transconductor's two rows lie directly under the quads in common-centroid
-order, the loads are interdigitated, and the IF filter capacitors sit over
-the loads. The LO nets rise on the spine and cross the rows on Metal4 and
-Metal5.
+switch sits on the lower switch that feeds it. Columns 0 and 3 hold the
+switches whose common-emitter net is ce_p and columns 1 and 2 those on
+ce_n, and each column's ce line runs the height of the array. Every row
+carries one LO net on one Metal4 track, so the two halves of an LO pair
+never run side by side, and the rows with the other half of the pair repeat
+the same drawing. Each switch's four instances sit in two rows at the
+array's ends or in its middle and share the array's centre. Each lower row
+has two cg tracks and each upper row two IF tracks, and the net of columns
+0 and 3 takes the upper track in the lower half of the array and the lower
+track above, so that each LO net meets both. The ce lines and the cg risers
+run past the end rows' LO tracks and the LO tracks past the outer column,
+so that both halves of each LO pair cross every ce and cg net equally
+often. Grounded Metal3 and Metal5 lines between the spine and the first
+column keep the LO risers off the ce lines, and a grounded Metal4 line
+under each lower row keeps its cg tracks off the wires of the row below.
+The transconductor's two rows lie under the quads in common-centroid
+order, with their RF and eg tracks under each row, the pair order swapped
+between the rows. The loads are interdigitated and the IF filter
+capacitors sit over the loads.
 
 The figures below compare the extracted core with its schematic. The poles
 come from `signoff sim signoff/rusqa_core.toml corepole --corner tt` with and
@@ -354,13 +368,19 @@ without `--schematic`, and the capacitances from the core bench's post step.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| ce node pole | 411 GHz | 160 GHz |
-| cg node pole, with the transconductor's alpha | 117 GHz | 110 GHz |
-| wiring of each ce net | none | 18.7 to 19.1 fF |
-| wiring of each cg net | none | 19.0 to 19.8 fF |
-| wiring of each LO net | none | 21.4 to 22.0 fF, 1.7 to 3.1 fF to its partner |
-| largest p to n difference of an LO net to any ce or cg net | none | 0.22 fF |
-| largest lower to upper LO net difference | none | 0.22 fF |
+| ce node pole | 411 GHz | 150 GHz |
+| cg node pole, with the transconductor's alpha, no inductor | 117 GHz | 89 GHz |
+| wiring of each ce net | none | 20.2 to 22.8 fF |
+| wiring of each cg net | none | 29.5 to 29.6 fF |
+| wiring of each LO net | none | 20.3 to 21.0 fF, 0.2 (lower) and 2.0 fF (upper) to its partner |
+| largest p to n difference of an LO net to any ce net | none | 0.013 fF |
+| largest p to n difference of an LO net to any cg net | none | 0.030 fF |
+| largest lower to upper LO net difference | none | 0.73 fF |
+
+The ce and cg nets are above the 10 fF aim. Each joins 12 or 16 instances
+across the array, and the cg nets carry two tracks in every lower row and
+risers that run past the end rows, which the balance above needs. The cg
+pole is tuned out by the inductors outside the core.
 
 A first drawing with each quad in one row of sixteen HBTs carried 24 to
 27 fF on each ce net and 34 fF on each LO net and lost 5 dB of gain
