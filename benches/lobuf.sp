@@ -102,6 +102,20 @@ foreach name quad_lower quad_upper
   echo "lobuf_{$name}_early_v = $&side"
 end
 
+* upper quad bases against the lower, negative for a lag
+let c = quad_lower*cos(w*time)
+let s = quad_lower*sin(w*time)
+meas tran ci integ c from=$&late to=$&late_end
+meas tran si integ s from=$&late to=$&late_end
+let lower = ci-j(si)
+let c = quad_upper*cos(w*time)
+let s = quad_upper*sin(w*time)
+meas tran ci integ c from=$&late to=$&late_end
+meas tran si integ s from=$&late to=$&late_end
+let upper = ci-j(si)
+let lag = ph(upper/lower)*180/pi
+echo "lobuf_upper_phase_deg = $&lag"
+
 * buffer pairs' own highest Vce and their tails
 let vce_lp = v(xmix.xlol.coll_p)-v(xmix.xlol.tail)
 let vce_ln = v(xmix.xlol.coll_n)-v(xmix.xlol.tail)

@@ -3,16 +3,17 @@
 * ------------------------------------------------------------------------------
 
 .include ../models/ind.sp
-.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=24p
+.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=14p
 
 * ------------------------------------------------------------------------------
 * Bias replica
 * ------------------------------------------------------------------------------
 * The pair bases sit at the replica voltage, so the tail current follows
 * ibias through the ratio of xrrep to xrtail (about 21 times ibias with
-* the LO on, the tail near 0.23 V).
+* the LO on, the tail near 0.29 V). The tail sits that high to keep the
+* pair's Vce under 1.45 V at the fast corners and the top rails.
 xqrep    ibias   ibias   rep     gnd     npn13G2   Nx=1
-xrrep    rep     gnd     gnd             rppd      w=1e-6      l=1.85e-6
+xrrep    rep     gnd     gnd             rppd      w=1e-6      l=2.17e-6
 xcrep    ibias   gnd                     cap_cmim  w=15e-6     l=15e-6
 
 * ------------------------------------------------------------------------------
@@ -38,7 +39,7 @@ xqn2     coll_n  base_n  tail    gnd     npn13G2   Nx=1
 xqn3     coll_n  base_n  tail    gnd     npn13G2   Nx=1
 xqn4     coll_n  base_n  tail    gnd     npn13G2   Nx=1
 
-xrtail   tail    gnd     gnd             rppd      w=20e-6     l=1.4e-6
+xrtail   tail    gnd     gnd             rppd      w=20e-6     l=1.65e-6
 * The tail is bypassed so that the emitters stay still at twice the LO.
 * Without it the ripple lowers the emitter just when a detuned tank
 * peaks the collector, which costs Vce margin at the ff corners.
@@ -56,7 +57,11 @@ xltankn  coll_n  vlo                     ind       l=22.5p
 xccp     coll_p  mid_p                   cap_cmim  w=23.1e-6   l=23.1e-6
 xccn     coll_n  mid_n                   cap_cmim  w=23.1e-6   l=23.1e-6
 
-* lstep sets the phase of this LO level (about -7 degrees per pH)
+* The step-up is tuned above the LO at tt, so the fast corners fall off
+* resonance and the slow ones move onto it. lstep, the same on both LO
+* levels, sets the swing at the quad bases, about 0.02 V per pH at tt and
+* the fast corners and almost nothing at ss_hot. It moves the phase of
+* both levels alike.
 xlstepp  mid_p   out_p                   ind       l={lstep}
 xlstepn  mid_n   out_n                   ind       l={lstep}
 
