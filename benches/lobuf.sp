@@ -116,6 +116,12 @@ let upper = ci-j(si)
 let lag = ph(upper/lower)*180/pi
 echo "lobuf_upper_phase_deg = $&lag"
 
+* peak to peak at one quad base, which shows an oscillation with the LO off
+meas tran pp_l pp v(xmix.lol_p) from=$&late to=$&late_end
+meas tran pp_u pp v(xmix.lou_p) from=$&late to=$&late_end
+echo "lobuf_quad_lower_pp_v = $&pp_l"
+echo "lobuf_quad_upper_pp_v = $&pp_u"
+
 * buffer pairs' own highest Vce and their tails
 let vce_lp = v(xmix.xlol.coll_p)-v(xmix.xlol.tail)
 let vce_ln = v(xmix.xlol.coll_n)-v(xmix.xlol.tail)
