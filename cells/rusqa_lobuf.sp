@@ -58,10 +58,10 @@ xccp     coll_p  mid_p                   cap_cmim  w=23.1e-6   l=23.1e-6
 xccn     coll_n  mid_n                   cap_cmim  w=23.1e-6   l=23.1e-6
 
 * The step-up is tuned above the LO at tt, so the fast corners fall off
-* resonance and the slow ones move onto it. lstep, the same on both LO
-* levels, sets the swing at the quad bases, about 0.02 V per pH at tt and
-* the fast corners and almost nothing at ss_hot. It moves the phase of
-* both levels alike.
+* resonance and the slow ones move onto it. lstep sets the swing at the
+* quad bases, about 0.02 V per pH at tt and the fast corners and almost
+* nothing at ss_hot, and it moves this level's phase about 5 degrees
+* per pH.
 xlstepp  mid_p   out_p                   ind       l={lstep}
 xlstepn  mid_n   out_n                   ind       l={lstep}
 
