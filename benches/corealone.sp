@@ -5,14 +5,14 @@
 * ------------------------------------------------------------------------------
 * The core is biased as in the core bench (reference, LO-buffer feed and
 * centre-tap inductors, IF followers with the mixer bench's IF loads). Each
-* quad level is driven from 50 ohm a side through 10 pF, at swing a side, and
-* the upper LO lags the lower by lag degrees (150 puts it 60 degrees beyond
-* quadrature to meet the current that reaches the upper quads). An AC run at
-* the operating point and a short transient set each source's EMF for the
-* swing. The RF is
-* 156.2 GHz at -40 dBm available from 100 ohm differential, through the RF
-* match and a DC block, into each channel. The gain is read at the load nodes, ahead of the
-* followers, over the mixer bench's window.
+* quad level is driven from 50 ohm a side through 10 pF, at swing a side,
+* and the upper LO lags the lower by lag degrees (150 puts it 60 degrees
+* beyond quadrature to meet the current that reaches the upper quads). An
+* AC run at the operating point and a short transient set each source's EMF
+* for the swing. The RF is 156.2 GHz at -40 dBm available from 100 ohm
+* differential, through a DC block and the RF match (series match_l, shunt
+* cmim of side match_w), into each channel. The gain is read at the load
+* nodes, ahead of the followers, over the mixer bench's window.
 *
 * wire_ce, wire_cg, wire_lo, wire_ld, wire_rf and wire_eg (transconductor
 * emitters) add the extracted wiring capacitance of one net group to a
@@ -25,7 +25,7 @@
 .param flo=78g fif=0.2g frf={2*flo+fif}
 .param swing=0.3 lag=150 rlo=50
 .param emf_l=0.5 emf_u=0.5
-.param rf_emf=8.94m
+.param rf_emf=8.94m match_l=64p match_w=3.65e-6
 .param wire_ce=0 wire_cg=0 wire_lo=0 wire_ld=0 wire_rf=0 wire_eg=0
 .param wire_rest=0 wire_all=0
 
@@ -82,14 +82,14 @@ rrip   rsi_p  rbi_p  50
 rrin   rsi_n  rbi_n  50
 cbip   rbi_p  rmi_p  10p
 cbin   rbi_n  rmi_n  10p
-xmi    rmi_p  rmi_n  rfi_p rfi_n 0 rfmatch
+xmi    rmi_p  rmi_n  rfi_p rfi_n 0 rfmatch lser={match_l} cw={match_w}
 vrqp   rsq_p  0      sin(0 {rf_emf/2} {frf} 0 0 0)
 vrqn   rsq_n  0      sin(0 {rf_emf/2} {frf} 0 0 180)
 rrqp   rsq_p  rbq_p  50
 rrqn   rsq_n  rbq_n  50
 cbqp   rbq_p  rmq_p  10p
 cbqn   rbq_n  rmq_n  10p
-xmq    rmq_p  rmq_n  rfq_p rfq_n 0 rfmatch
+xmq    rmq_p  rmq_n  rfq_p rfq_n 0 rfmatch lser={match_l} cw={match_w}
 
 * core; a core with its cg nets brought out takes cgi_p cgi_n cgq_p cgq_n after ceq_n
 xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n igm_i igm_q
