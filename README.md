@@ -122,6 +122,11 @@ the schematic (`make schematic`, 2026-12-20).
 | lower-quad lowest Vcb (V) | schematic | -0.034 | -0.020 | 0.087 | -0.085 | -0.040 |
 | upper-quad lowest Vcb (V) | schematic | -0.041 | -0.107 | 0.098 | 0.027 | 0.101 |
 
+The mixer bench also prints offset_nominal_mv, the magnitude of the DC term
+of its IF fit in the worse channel, with no mismatch drawn. The window runs
+of section 7.2 read it in the mixer bench's window as 8.91 mV at ff_cold and
+8.09 mV at ff_hot (I), on today's drawn core.
+
 signoff labels these runs "on the schematic" because the reference, LO
 buffers and followers are schematics; the core in them is the extracted
 one, as the run folders' netlists show.
@@ -382,6 +387,67 @@ cut.
 benches/settle.sp repeats the settling comparison in the benches' present
 window and has not been run itself. The benches' timing was checked against
 the 8 ns bench on the same waveforms (section 1.15).
+
+### 7.1 Core alone with ideal LO
+
+benches/corealone.sp (bench corealone) holds the extracted core alone,
+biased as in the core bench, with ideal LO sources of 50 ohm a side at the
+quad bases and the RF through the match from 100 ohm differential at
+-40 dBm available. The deck sets each LO source's EMF so that the quad
+bases see the parameter swing a side, and the upper LO lags by 150 degrees.
+The IF followers and IF loads stay in place, and the gain is read at the
+load nodes against 4.47 mV. The table gives the I gain on the drawn core
+(`signoff sim signoff/rusqa.toml corealone --corner tt,ss_hot --at
+swing=0.2,0.3,0.4,0.5`, 2026-12-20). Q agrees within 0.02 dB.
+
+| Swing a side (V) | 0.2 | 0.3 | 0.4 | 0.5 |
+|---|---|---|---|---|
+| I gain at tt (dB) | 4.00 | 3.97 | 3.59 | 3.08 |
+| I gain at ss_hot (dB) | -1.87 | -2.17 | -2.96 | -3.86 |
+
+The gain is flat in swing from 0.2 to 0.3 V and falls beyond it, and at
+ss_hot the core alone misses 0 dB at every swing, so the ss_hot loss lies
+in the core's RF path and not in the LO drive.
+
+The schematic core with the extracted capacitance of one net group added
+(`--schematic --at wire_GROUP=1`, values from python3 -m rusqa.wiring)
+splits the loss from schematic to extracted at tt and 0.4 V a side, given
+below. With every extracted capacitance added the schematic reads 3.60 dB
+against 3.59 dB on the extracted core, so the capacitance accounts for the
+whole loss. A capacitance between two groups is added with either group,
+so the changes do not add up.
+
+| Wiring added | None | ce nets | cg nets | LO nets | load nets | RF inputs | emitters | other nets | all |
+|---|---|---|---|---|---|---|---|---|---|
+| Capacitance (fF) | 0 | 74.3 | 74.4 | 74.4 | 73.0 | 38.6 | 83.4 | 70.8 | 397.2 |
+| I gain (dB) | 6.80 | 7.05 | 5.69 | 6.60 | 6.97 | 4.63 | 6.61 | 6.80 | 3.60 |
+
+### 7.2 IF window check
+
+benches/window.sp (bench window) is the mixer bench run to 8 ns without
+its stress probes. Its post step reads the IF in the mixer bench's window
+(130 LO periods ending at 2.87 ns), in the agree bench's window (65 periods
+ending at 2.034 ns) and over the whole IF period from 3 to 8 ns. The table
+gives the readings at the fast corners at their own rails (2026-12-20).
+
+| Corner | Window | Gain I / Q (dB) | Imbalance (dB) | Phase error (degrees) |
+|---|---|---|---|---|
+| ff_cold | mixer bench | 5.72 / 6.85 | 1.13 | 4.48 |
+| ff_cold | agree bench | 5.73 / 6.86 | 1.13 | 6.54 |
+| ff_cold | whole IF period | 5.75 / 6.66 | 0.91 | 3.52 |
+| ff_hot | mixer bench | 3.04 / 4.33 | 1.29 | 4.31 |
+| ff_hot | agree bench | 3.09 / 4.51 | 1.42 | 6.16 |
+| ff_hot | whole IF period | 3.19 / 4.09 | 0.90 | 3.72 |
+
+Both short windows miss the check (0.1 dB on the gains, 0.05 dB on the
+imbalance, 0.3 degrees on the phase error). The receiver's bias is still
+settling when they close: vbu falls 5.5 mV after the LO starts, with a
+time constant of about 1 ns on its 1.35 pF, the upper quads' emitters
+follow it, and the I gain at ff_hot rises from 3.02 dB at 3 ns to 3.16 dB
+after 5.3 ns. A drift term in the fit halves the imbalance error but moves
+the phase error by about 3 degrees. A mixer bench run to 5.2 ns meets the
+check at both corners at 1.8 times the processor time. Over the whole IF
+period the imbalance is 0.91 and 0.90 dB, within the 1 dB row.
 
 ## 8. Crossed corners, band edges and trim code
 
