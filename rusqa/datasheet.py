@@ -978,7 +978,7 @@ def noise_readings(inputs):
             f"Both readings of the noise figure are given below at every corner ({result.source}, run "
             f"{result.run.label}). Gains are I / Q.",
             list_table(["Corner", "nf_dsb, estimate (dB)", "Held-LO gain (dB)", "Mixer gain (dB)",
-                        "Through the mixer's gain (dB)", "Worse channel (dB)"], rows)]
+                        "Through the mixer's gain (dB)", "Through the mixer's gain, worse channel (dB)"], rows)]
 
 
 def section_electrical(inputs):
