@@ -1,4 +1,5 @@
 * corealone_wiring.inc   Extracted core wiring capacitance by net group
+* Made by python3 -m rusqa.wiring from rusqa_core.spice; do not edit.
 
 * ce nets, 74.3 fF
 cw_ce_0 cei_n cei_p {wire_ce*0.64913f}

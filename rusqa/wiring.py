@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 from rusqa.measure import MeasureError
 from rusqa.post import wiring
@@ -70,7 +71,8 @@ def group_cards(pairs, group):
 def include(netlist):
     """The text of corealone_wiring.inc from an extracted core netlist."""
     pairs = wiring(netlist)
-    lines = ["* corealone_wiring.inc   Extracted core wiring capacitance by net group", ""]
+    lines = ["* corealone_wiring.inc   Extracted core wiring capacitance by net group",
+             f"* Made by python3 -m rusqa.wiring from {Path(netlist).name}; do not edit.", ""]
     for group in (*GROUPS, REST, EVERY):
         cards, total = group_cards(pairs, group)
         lines += [f"* {group} nets, {total:.1f} fF", *cards, ""]
