@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* As the mixer bench, run to 8 ns. The post script fits the IF in the mixer
-* bench's window (1.2 to 2.87 ns) and over the whole IF period from 3 to
-* 8 ns, and prints both readings of the gains and the I/Q errors.
+* As the mixer bench without its stress probes, run to 8 ns. The post step
+* fits the IF in the mixer bench's window (130 LO periods ending at
+* 2.87 ns), in the agree bench's (65 ending at 2.034 ns) and over the whole
+* IF period from 3 to 8 ns, and prints the gains and I/Q errors of each.
 
 .param vdd=3.3 vlo=1.3
 .param flo=78g fif=0.2g frf={2*flo+fif}
