@@ -158,12 +158,11 @@ WINDOW_LIMITS = {"cg_i_db": 0.1, "cg_q_db": 0.1, "gain_imbalance_db": 0.05, "pha
 def window_check(folder):
     """The mixer bench's IF window, with and without a drift term, against the last whole IF period.
 
-    Each figure is printed as read in the bench's window (short), with a
-    drift term in the same window (drift), in the agree bench's 65 LO
-    periods after the same settling (agree) and over the whole IF period
-    that ends the run (whole). The shifts are the short and drift readings less
-    the whole one, and window_worst_ratio is the largest shift of the short
-    reading over its tolerance.
+    Each figure is printed as read in the mixer bench's window (short), with
+    a drift term in the same window (drift), in the agree bench's window
+    (agree) and over the whole IF period that ends the run (whole). The
+    shifts are each short reading less the whole one, and window_worst_ratio
+    is the largest shift of the mixer bench's reading over its tolerance.
     """
     time, traces = measure.read_columns(Path(folder, "window.txt"), 2)
     stop = float(time[-1])
@@ -246,7 +245,7 @@ def wiring(netlist, cell="rusqa_core"):
 
 def lo_swings(time, lower, upper, lo_hz=measure.LO_HZ):
     """LO swing a side at the quad bases, the fundamental over whole LO periods of the window."""
-    start, stop = window(time)
+    stop = window(time)[1]
     periods = math.floor(lo_hz * measure.WINDOW_S)
     return {"lo_swing_lower_v": abs(measure.phasor(time, lower, lo_hz, stop, periods=periods)) / 2,
             "lo_swing_upper_v": abs(measure.phasor(time, upper, lo_hz, stop, periods=periods)) / 2}
