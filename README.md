@@ -422,6 +422,14 @@ so the changes do not add up.
 | Capacitance (fF) | 0 | 74.3 | 74.4 | 74.4 | 73.0 | 38.6 | 83.4 | 70.8 | 397.2 |
 | I gain (dB) | 6.80 | 7.05 | 5.69 | 6.60 | 6.97 | 4.63 | 6.61 | 6.80 | 3.60 |
 
+The RF input nets cost most, and they sit behind the RF match, which was
+sized on the schematic core. With the bench's match re-tuned to the
+extracted input (44 pH series and a 5.2 um cmim shunt, `--at
+match_l=44e-12 --at match_w=5.2e-6`) the I gain at 0.4 V a side rises from
+3.59 to 5.10 dB at tt and from -2.96 to -1.74 dB at ss_hot, and at 0.2 V a
+side at ss_hot from -1.87 to -0.66 dB. The product's match in
+models/rfmatch.sp is unchanged.
+
 ### 7.2 IF window check
 
 benches/window.sp (bench window) is the mixer bench run to 8 ns without
