@@ -123,9 +123,11 @@ the schematic (`make schematic`, 2026-12-20).
 | upper-quad lowest Vcb (V) | schematic | -0.041 | -0.107 | 0.098 | 0.027 | 0.101 |
 
 The mixer bench also prints offset_nominal_mv, the magnitude of the DC term
-of its IF fit in the worse channel, with no mismatch drawn. The window runs
-of section 7.2 read it in the mixer bench's window as 8.91 mV at ff_cold and
-8.09 mV at ff_hot (I), on today's drawn core.
+of its IF fit in the worse channel, with no mismatch drawn. On the drawn
+core it reads 5.77 mV at tt and 1.60 mV at ss_hot (`signoff sim
+signoff/rusqa.toml mixer`, each corner's own rails, 2026-12-20), and the
+window runs of section 7.2 read it in the same window as 8.91 mV at ff_cold
+and 8.09 mV at ff_hot. It is not judged.
 
 signoff labels these runs "on the schematic" because the reference, LO
 buffers and followers are schematics; the core in them is the extracted
