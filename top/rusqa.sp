@@ -34,19 +34,6 @@ xlou   vlo gnd loa_p  loa_n  lou_p lou_n ilo_u vbu rusqa_lobuf lstep=12p
 xcore  vdd gnd gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
 +      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n rusqa_core
 
-* cg tuning
-* Each pair of inductors resonates its channel's cg pair at the RF. The
-* capacitor between them blocks DC and the IF: an inductor alone shorts the
-* pair at the IF, where the switches' emitter impedance, modulated at twice
-* the LO, turns the RF into an IF current that both quads then pass whatever
-* the LO phase.
-xlcgia cgi_p cgi_a ind l=18p f0=156.2e9
-xcgi   cgi_a cgi_b cap_cmim w=26e-6 l=26e-6
-xlcgib cgi_b cgi_n ind l=18p f0=156.2e9
-xlcgqa cgq_p cgq_a ind l=18p f0=156.2e9
-xcgq   cgq_a cgq_b cap_cmim w=26e-6 l=26e-6
-xlcgqb cgq_b cgq_n ind l=18p f0=156.2e9
-
 * IF followers
 xifi   vdd gnd ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
 xifq   vdd gnd ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf
