@@ -124,7 +124,7 @@ Y_BIAS  = Y_RES + 4.0
 # track offsets from a cell's origin
 LO_TRACK       = -0.6                  # one LO net a row, just under the emitters
 CG_TRACK       = (-2.34, -3.14)        # two cg nets a lower row
-CG_SHIELD      = -4.2
+CG_SHIELD      = -4.2                  # grounded line under a lower row
 NEAR           = -1.14                 # base pin
 
 # transconductor tracks under each row, the pair order swapped between rows
@@ -168,8 +168,8 @@ CE    = "pnnp"
 def outer_first(k):
     return k < 4
 
-GM    = {-1: "ppnn", -2: "nnpp"}
-SHIFTED = {-1: "n", -2: "p"}
+GM      = {-1: "ppnn", -2: "nnpp"}
+SHIFTED = {-1: "n", -2: "p"}            # the half whose cg wire lies on TOP_SHIFT
 
 # collector, base, emitter of each switch
 LOWER_NETS = {"a": ("ce_p", "lol_p", "cg_p"), "b": ("ce_n", "lol_n", "cg_p"),
