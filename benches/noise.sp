@@ -96,12 +96,12 @@ xcore  vdd 0 gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
 +      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n rusqa_core
 
 * cg tuning, as in the receiver
-xlcgia cgi_p cgi_a ind l=18p f0=156.2e9
-xcgi   cgi_a cgi_b cap_cmim w=26e-6 l=26e-6
-xlcgib cgi_b cgi_n ind l=18p f0=156.2e9
-xlcgqa cgq_p cgq_a ind l=18p f0=156.2e9
-xcgq   cgq_a cgq_b cap_cmim w=26e-6 l=26e-6
-xlcgqb cgq_b cgq_n ind l=18p f0=156.2e9
+xlcgia cgi_p cgi_a ind l=19.6p f0=156.2e9
+xcgi   cgi_a cgi_b cap_cmim w=13e-6 l=13e-6
+xlcgib cgi_b cgi_n ind l=19.6p f0=156.2e9
+xlcgqa cgq_p cgq_a ind l=19.6p f0=156.2e9
+xcgq   cgq_a cgq_b cap_cmim w=13e-6 l=13e-6
+xlcgqb cgq_b cgq_n ind l=19.6p f0=156.2e9
 
 xifi   vdd 0 ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
 xifq   vdd 0 ldq_p ldq_n ifq_p ifq_n ief_q rusqa_ifbuf

@@ -35,12 +35,12 @@ xcore  vdd gnd gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
 * pair at the IF, where the switches' emitter impedance, modulated at twice
 * the LO, turns the RF into an IF current that both quads then pass whatever
 * the LO phase.
-xlcgia cgi_p cgi_a ind l=18p f0=156.2e9
-xcgi   cgi_a cgi_b cap_cmim w=26e-6 l=26e-6
-xlcgib cgi_b cgi_n ind l=18p f0=156.2e9
-xlcgqa cgq_p cgq_a ind l=18p f0=156.2e9
-xcgq   cgq_a cgq_b cap_cmim w=26e-6 l=26e-6
-xlcgqb cgq_b cgq_n ind l=18p f0=156.2e9
+xlcgia cgi_p cgi_a ind l=19.6p f0=156.2e9
+xcgi   cgi_a cgi_b cap_cmim w=13e-6 l=13e-6
+xlcgib cgi_b cgi_n ind l=19.6p f0=156.2e9
+xlcgqa cgq_p cgq_a ind l=19.6p f0=156.2e9
+xcgq   cgq_a cgq_b cap_cmim w=13e-6 l=13e-6
+xlcgqb cgq_b cgq_n ind l=19.6p f0=156.2e9
 
 * IF followers
 xifi   vdd gnd ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
