@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../models/ind.sp
-.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=14p
+.subckt rusqa_lobuf vlo gnd in_p in_n out_p out_n ibias vb lstep=11p
 
 * ------------------------------------------------------------------------------
 * Bias replica

@@ -18,17 +18,17 @@ xmq    rfq_p rfq_n gmq_p gmq_n gnd rfmatch
 
 * LO alignment
 * The current that reaches the upper quads lags their own switching by about
-* 50 degrees at 78 GHz. The upper LO is delayed by that and by 10 of the 14
-* degrees that its shorter step-up inductor leads, where the I/Q gain and
-* phase errors at ff_hot balance.
-xalign lo90_p lo90_n loa_p loa_n gnd loalign theta=60
+* 50 degrees at 78 GHz. The upper LO is delayed by that and by the lead of
+* its shorter step-up inductor, so that the in-phase null sits at 0 degrees
+* at tt with the swing of the in-phase runs.
+xalign lo90_p lo90_n loa_p loa_n gnd loalign theta=68.5
 
 * LO buffers
 * The upper step-up is 2 pH shorter because the upper quads load their
 * network differently. With equal inductors the upper level's phase against
 * the lower moved 8.4 degrees from ss_hot to ff_cold, and with these 3.2.
 xlol   vlo gnd lo0_p  lo0_n  lol_p lol_n ilo_l vbl rusqa_lobuf
-xlou   vlo gnd loa_p  loa_n  lou_p lou_n ilo_u vbu rusqa_lobuf lstep=12p
+xlou   vlo gnd loa_p  loa_n  lou_p lou_n ilo_u vbu rusqa_lobuf lstep=9p
 
 * core
 xcore  vdd gnd gmi_p gmi_n gmq_p gmq_n lol_p lol_n lou_p lou_n igm_i igm_q
