@@ -25,7 +25,7 @@
 .param flo=78g fif=0.2g frf={2*flo+fif}
 .param swing=0.3 lag=150 rlo=50
 .param emf_l=0.5 emf_u=0.5
-.param rf_emf=8.94m match_l=64p match_w=3.65e-6
+.param rf_emf=8.94m match_l=46p match_w=5.25e-6
 .param wire_ce=0 wire_cg=0 wire_lo=0 wire_ld=0 wire_rf=0 wire_eg=0
 .param wire_rest=0 wire_all=0
 
@@ -91,9 +91,9 @@ cbqp   rbq_p  rmq_p  10p
 cbqn   rbq_n  rmq_n  10p
 xmq    rmq_p  rmq_n  rfq_p rfq_n 0 rfmatch lser={match_l} cw={match_w}
 
-* core; a core with its cg nets brought out takes cgi_p cgi_n cgq_p cgq_n after ceq_n
+* core, cg ports left open as in the receiver
 xcore  vdd 0 rfi_p rfi_n rfq_p rfq_n lol_p lol_n lou_p lou_n igm_i igm_q
-+      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n rusqa_core
++      ldi_p ldi_n ldq_p ldq_n cei_p cei_n ceq_p ceq_n cgi_p cgi_n cgq_p cgq_n rusqa_core
 
 * followers and IF loads
 xifi   vdd 0 ldi_p ldi_n ifi_p ifi_n ief_i rusqa_ifbuf
