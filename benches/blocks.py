@@ -305,7 +305,11 @@ def small_signal(header, netlist, folder):
     for name, (copies, freq) in runs.items():
         control = [f"ac lin 1 {freq:.6g} {freq:.6g}",
                    f"wrdata blocks_{name}.txt {' '.join(f'real({t}) imag({t})' for t in traces[name])}"]
-        ngspice(folder, f"blocks_{name}.cir", deck(header, netlist, f"block runs, AC {name}", copies, control))
+        # A large shunt on every node lets the held receiver's operating point
+        # converge at ff_hot, where an HBT's substrate node left the matrix
+        # singular. At tt it moves the lag's transfer by under 0.05 %.
+        ngspice(folder, f"blocks_{name}.cir", deck(header, netlist, f"block runs, AC {name}", copies, control,
+                                                   ".options rshunt=1e9"))
         found[name] = table(folder / f"blocks_{name}.txt", 2 * len(traces[name]))[0]
     return found
 
