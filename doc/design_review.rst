@@ -13,7 +13,9 @@ and each was checked against the design as built. A second-stage review (S1
 to S7) read the first cut's netlists, waveforms and a whole sign-off run,
 and the plan for the corners, the drawn core and the model. The crossed
 corners (X1 to X4) were run once outside CI at the crossings that the
-specification's ranges allow. No limit was eased for any finding. Section numbers below refer to the Rusqa design
+specification's ranges allow. A third-stage review (T1 to T18) read the
+drawn core, the model and the datasheet with a whole sign-off run, and the
+plan's revision for speed and LO swing over the corners. No limit was eased for any finding. Section numbers below refer to the Rusqa design
 failures record.
 
 2. Findings
@@ -268,3 +270,154 @@ pending list.
        stand-ins' emitters as well. The margin is 10.57 dB there and 9.7 dB
        or more at the other five crossings.
      - refloop bench at every crossing (make crossings)
+   * - T1
+     - Two-instance switches would close the vbu window at 3.135 V and
+       -40 C and double each switch's base resistance.
+     - serious
+     - Four-instance switches kept. Two instances were run only for the
+       offset (attempt 3 of the offset records), on the schematic core.
+     - mixer bench rows vcb_upper, load_drop; offset record 3
+   * - T2
+     - The plan's base resistance was the Nx = 4 value; two transconductor
+       instances a side would lose 1.1 to 1.4 dB.
+     - serious
+     - Four transconductor instances kept. Less external degeneration (10
+       to 5 ohm) gained nothing at ss_hot (section 1.28), so 10 ohm stays.
+     - mixer bench rows cg_i, cg_q; model bench row p1db
+   * - T3
+     - A PTAT-tailed, current-set LO swing follows absolute temperature.
+     - serious
+     - The step-up is tuned above the LO, so the swing is set by the
+       network's resonance and not by the tail. The PTAT tail is kept,
+       because a flatter tail would raise ff_cold (section 1.30).
+     - mixer bench LO swing figures at every corner; make trimcode
+   * - T4
+     - Today's buffer cannot reach current limiting at ss_hot from 0 dBm.
+     - serious
+     - LO buffer block run (benches/lobuf.sp) at tt, ss_hot and ff_cold:
+       the network peaked at the fast corners and fell off resonance at
+       ss_hot. Step-up retuned above the LO (section 1.30).
+     - lobuf bench; mixer bench LO swing at ss_hot
+   * - T5
+     - Fewer switch instances lower the capacitive offset term but raise
+       the switching-point term.
+     - serious
+     - Run as offset attempt 3; the analysis and the three attempts are
+       the records of the offset row (doc/out_of_reach).
+     - offset bench, 30 samples; the three attempt records
+   * - T6
+     - The drawn core's nominal offset was -5.8 mV at tt and -8.9 mV at
+       ff_cold, about 25 mV per femtofarad of p-to-n LO coupling.
+     - minor
+     - Core re-drawn with one LO net a row and ce columns in p n n p order
+       (section 1.31): worst p-to-n difference 0.013 fF to a ce net and
+       0.030 fF to a cg net. The mixer bench's
+       offset_nominal_mv reads 0.45, 0.36, 0.17, 0.70 and 0.51 mV at tt,
+       ss_cold, ss_hot, ff_cold and ff_hot.
+     - mixer bench figure offset_nominal_mv at every corner
+   * - T7
+     - A swing loop that settles in 10 ns would cost hundreds of
+       CPU-minutes.
+     - minor
+     - No swing loop; the network is open loop and settles within 0.51 ns
+       (lobuf bench, within 0.3 %).
+     - lobuf bench; CI time in the README
+   * - T8
+     - The mixer bench's third of an IF period after 1.2 ns may read the
+       fast-corner imbalance before the IF settles.
+     - serious
+     - Window bench (8 ns, whole IF period 3 to 8 ns). On the core
+       of the last release the mixer window read the imbalance 0.22 and
+       0.39 dB high at ff_cold and ff_hot, so the misses of that release
+       were 0.91 and 0.90 dB over a whole period. On revision 2 with the
+       43 pH match it read the ff_hot phase error 0.79 degrees high (5.63
+       against 4.84 degrees), and a faster vbu did not change it. A drift
+       term moves the phase error by 3 degrees. A mixer bench run to 5.2 ns
+       meets the check at 1.8 times the processor time, which the CI budget
+       does not hold, so the window is not mended (section 1.32).
+     - open: window bench at ff_cold and ff_hot; rows iq_gain_imbalance,
+       iq_phase_error
+   * - T9
+     - The model applies one pole and delay of the upper transfer at every
+       product frequency.
+     - serious
+     - Not built in this revision; the model's phase shape stays on the
+       pending list as model_phase_shape.
+     - open: agree bench; the model's phase table
+   * - T10
+     - The datasheet printed nf_dsb as met with no caveat; failures 1.13
+       and 1.14 called unmet rows met.
+     - minor
+     - The datasheet's noise row says that it is an estimate and gives both
+       readings, the estimate and the same added noise read through the
+       mixer bench's gain. Sections 1.13 and 1.14 give the drawn core's
+       misses.
+     - datasheet generator tests
+   * - T11
+     - The core bench drove 0.25 V a side from zero-impedance sources.
+     - minor
+     - The core bench drives the quad bases from 50 ohm a side at a set
+       swing (0.20 V), with the EMF found in the deck and the delivered
+       swing printed. core_load_drop reads 0.4327 V at ss_cold.
+       The swing is that of the release before; the revision 2 mixer
+       delivers 0.27 to 0.29 V a side at ss_cold, and the bench keeps
+       0.20 V until it is rerun.
+     - core bench, row core_load_drop
+   * - T12
+     - The 0.40 V swing of the plan buys no gain on the drawn core and
+       costs offset, Vce and Vcb.
+     - serious
+     - Core-alone block run on the core of the last release confirms it
+       (4.00, 3.97, 3.59 and 3.08 dB at tt for 0.2 to 0.5 V). The tt swing
+       is 0.33 V a side, the least that holds 25 dB of in-phase rejection
+       (section 1.33).
+     - corealone bench; mixer bench LO swing; inphase bench; offset bench
+   * - T13
+     - The ss_hot gain miss is the core's RF path.
+     - serious
+     - Confirmed by the core-alone run (-1.87 to -3.86 dB at ss_hot). The
+       levers are recorded in section 1.28: degeneration (nothing), current
+       rising 0.2 %/K (+0.7 dB, kept), cg tuning (+1.9 dB, removed for the
+       in-phase null, section 1.29), the RF match retuned (kept). The
+       sign-off run reads -2.62 and -2.67 dB at ss_hot.
+     - open: mixer bench rows cg_i, cg_q at ss_hot
+   * - T14
+     - The fast corners' swing must stay within about 15 % of tt for the
+       upper quad's Vcb at 3.135 V, -40 C and the highest trim code.
+     - serious
+     - The retuned network puts ff_cold below tt. The sign-off run gives the upper
+       quad's Vcb at 3.135 V and -40 C as -0.127 V at ff_cold, -0.077 V at
+       ss_cold and -0.111 V at tt, and the highest Vce at the top rails
+       1.358 V.
+     - mixer bench row vcb_upper; make trimcode
+   * - T15
+     - Nothing showed that about 0.3 V holds the in-phase row in the whole
+       receiver.
+     - serious
+     - Phase-bench sweeps of the whole receiver at 0.40, 0.33 and 0.28 V a
+       side with the null re-centred gave 28.7, 26.3 and 23.5 dB (I);
+       0.33 V was kept (section 1.33). The sign-off run's inphase bench reads
+       25.7 dB.
+     - inphase bench; the swing runs, recorded
+   * - T16
+     - More current per instance cannot raise the gain at a fixed load
+       drop.
+     - serious
+     - Current density unchanged; the core current rises 0.2 %/K instead
+       (section 1.28, +0.7 dB at ss_hot).
+     - mixer bench rows cg_i, cg_q at ss_hot
+   * - T17
+     - The offset bench averages from 0.51 ns, so a slow swing loop would
+       move its window.
+     - serious if a swing loop is chosen
+     - No loop. The swing at the quad bases from 0.51 ns is within 0.3 %
+       of the swing from 1.2 ns (lobuf bench).
+     - lobuf bench
+   * - T18
+     - A 3-degree phase-error target barely clears the coupler's own 2.6
+       to 2.9 degrees.
+     - minor
+     - Target 4 degrees. The sign-off run reads 0.56 to 4.71
+       degrees, worst at ss_hot, after the RF match was retuned to keep its
+       reflection at or under 0.22 at every corner (section 1.28).
+     - mixer bench row iq_phase_error

@@ -681,7 +681,7 @@ at each level's quad bases follows its load, and the lower and upper quads
 load their networks differently. Moving the LO alignment section from 50 to
 8 degrees put the null back near 5 degrees but cut the gain at 90 degrees to
 -6.7 dB (``--at lo_phase=-10,0,10,90`` on a copy). The network that holds
-the alignment is kept, and vce_max stays on the pending list with 1.529 V.
+the alignment is kept, and vce_max stayed on the pending list with 1.529 V, until the network of section 1.30 met it.
 Holding the swing across corners (section 1.11) would mend both.
 
 1.22 I/Q imbalance and upper-quad Vcb at the fast corners
@@ -694,7 +694,7 @@ swing, which the fast corners raise to 0.63 V a side. The cause is not
 found; the ce and cg nets of the two channels carry the same wiring within
 0.4 fF. The same LO swing takes the upper quad's collector 0.51 V below its
 base at ff_cold, 3.135 V and -40 C (0.41 V with the retune of section 1.21),
-past the -0.3 V row. Both stay on the pending list.
+past the -0.3 V row. Both stayed on the pending list until revision 2 (section 1.30).
 
 1.23 In-phase rejection on the drawn core
 -----------------------------------------
@@ -840,3 +840,283 @@ where it is met, and it keeps 32 mV of margin at ss_cold. Even so the last
 clean-clone CI run took 173.5 CPU-minutes (README, section 9), and that
 stays on the pending list as ci_time. CI no longer runs make typ, whose row the whole
 sign-off run judges.
+
+1.28 Gain lost in the core's RF path at ss_hot
+----------------------------------------------
+
+The drawn core gave -3.17 dB (I) at ss_hot against 3.30 dB at tt. The
+core-alone block run (benches/corealone.sp: the extracted core biased by
+the reference, ideal LO sources from 50 ohm a side at the quad bases with
+the upper LO 60 degrees beyond quadrature, RF through the match, gain read
+at the load nodes) confirmed that the loss is in the core and not in the
+LO drive. The table gives its I gain on the core of the last release
+(``signoff sim signoff/rusqa.toml corealone --corner C --at
+swing=0.2,0.3,0.4,0.5``, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Swing a side (V)
+     - 0.2
+     - 0.3
+     - 0.4
+     - 0.5
+   * - tt (dB)
+     - 4.00
+     - 3.97
+     - 3.59
+     - 3.08
+   * - ss_hot (dB)
+     - -1.87
+     - -2.17
+     - -2.96
+     - -3.86
+
+The same bench on the schematic core at tt and 0.4 V, with one group of the
+extracted wiring capacitance added at a time (benches/corealone_wiring.inc,
+written by rusqa/wiring.py from signoff's extraction), split the 3.2 dB
+lost on extraction. The RF input nets after the match cost 2.17 dB, the cg
+nets 1.11 dB, the LO nets and transconductor emitters 0.19 dB each, while
+the ce and load nets read 0.25 and 0.17 dB higher. With every capacitance
+added the schematic reads 3.60 dB against 3.59 dB extracted, so the wiring
+accounts for the whole loss.
+
+Each lever below was run on the extracted core with the mixer bench at
+ss_hot (3.135 V, 1.235 V, 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Gain I / Q at ss_hot
+   * - 1
+     - external degeneration 10 to 5 ohm, mirror resistor halved
+     - -3.21 / -2.67 dB against -3.17 / -2.67 dB. Rejected, because at
+       156 GHz the input is set by base resistance and fT, not by the
+       degeneration.
+   * - 2
+     - transconductor current rising 0.2 %/K (each mirror 19 units of the
+       bias sum and 8 of the PTAT core, the -40 C current held: 587, 681
+       and 814 uA at -40, 27 and 125 C)
+     - -2.49 / -1.98 dB, +0.69 dB. Kept. The load drop at 3.135 V and
+       -40 C is unchanged (0.436 V at ss_cold).
+   * - 3
+     - cg pair tuned at 156 GHz by a lumped inductor between cg_p and
+       cg_n outside the drawn core (the core brings out cgi_p, cgi_n,
+       cgq_p and cgq_n), 35 pH
+     - -1.34 / -0.71 dB, +1.9 dB, but the in-phase null is lost (section
+       1.29). Removed.
+   * - 4
+     - RF match retuned to the transconductor input as drawn (5.7 - j23
+       ohm a side at tt and 8.5 - j22 ohm at ss_hot, from an .ac run of the
+       extracted core with the match removed), 43 pH series and 42 fF
+       shunt in place of 64 pH and 20 fF
+     - with attempt 2, the LO network of section 1.30 and no cg tuning:
+       -2.19 / -2.49 dB at ss_hot and 3.85 / 3.42 dB at tt, but the I/Q
+       phase error rose to 6.51 degrees at ff_cold and 5.63 degrees at
+       ff_hot, because the match's reflection reached 0.28 at ff_cold and
+       the RF coupler left quadrature.
+   * - 5
+     - match swept over 37 to 49 pH and 4.5 to 6 um of shunt cmim side at
+       every corner (.ac, reflection at each coupler port); 46 pH and 42 fF
+       keep the reflection at or under 0.22 at every corner
+     - -2.62 / -2.67 dB at ss_hot, 3.62 / 3.31 dB at tt, phase error 4.62
+       and 3.89 degrees at ff_cold and ff_hot. Kept.
+
+The row stays short at ss_hot. The cg tuning was the one lever worth
+more than a decibel there, and it cannot be kept beside the in-phase row.
+
+1.29 cg tuning against the in-phase null
+----------------------------------------
+
+With a 35 pH inductor across each cg pair the in-phase rejection at tt fell
+from 34.6 to -2.0 dB (``signoff sim signoff/rusqa.toml inphase --corner
+tt``). The inductor shorts the pair at the IF, where the switches' emitter
+impedance, modulated at twice the LO, turns the RF into an IF current that
+both quads pass whatever the LO phase. A capacitor in series with the
+inductor, split in two halves, blocks the IF, and the null came back only
+part of the way. The table gives the phase bench at tt
+(``signoff sim signoff/rusqa.toml phase --corner tt --at lo_phase=P``),
+gain at 90 degrees over the lowest gain of a sweep around the null.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cg network
+     - Gain at 90 degrees (I)
+     - Null (I)
+     - Rejection
+   * - none
+     - 4.00 dB
+     - -24.7 dB near 5 degrees
+     - 28.7 dB
+   * - 2 x 18 pH with 1 pF between
+     - 7.62 dB
+     - -5.66 dB near 10 degrees
+     - 13.3 dB
+   * - 2 x 20.6 pH with 0.2 pF between
+     - 7.38 dB
+     - -9.48 dB near 28 degrees
+     - 16.9 dB
+   * - 2 x 23.1 pH with 0.1 pF between
+     - 7.28 dB
+     - -9.80 dB or lower beyond 24 degrees
+     - at least 17.1 dB
+   * - as 0.1 pF, inductors of Q = 5
+     - 5.88 dB
+     - -10.25 dB near 28 degrees
+     - 16.1 dB
+
+A smaller block deepens the null by less than 4 dB, and a lossier network
+gives up gain without deepening it, so the residual is not the IF path
+alone. No tuned cg network reached the 20 dB row, so the cg ports stay
+brought out and unconnected in top/rusqa.sp.
+
+1.30 LO swing peaking at the fast corners
+-----------------------------------------
+
+The LO buffer block run (benches/lobuf.sp: both LO buffers of the receiver
+driven at 0 dBm from 100 ohm differential through 1 pF DC blocks, loaded by
+the extracted core with the RF coupler terminated, fundamental read a side)
+showed why the swing at the quad bases spread from 0.17 V (ss_hot) to
+0.65 V (ff_cold). The step-up network was tuned below the LO, at 66, 68 and
+71 GHz at ss_hot, tt and ff_cold, so the fast corners' smaller
+capacitances brought it onto resonance while ss_hot fell off it, and the
+buffer's own pair reached 1.534 V of Vce at ff_cold. The table gives the
+run at each corner's own rails, lower level, on the buffer as it was and
+as it is (``signoff sim signoff/rusqa.toml lobuf --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Base drive, before / after (V)
+     - Collector, before / after (V)
+     - Quad bases, before / after (V)
+     - Pair Vce, before / after (V)
+   * - tt
+     - 0.150 / 0.157
+     - 0.202 / 0.308
+     - 0.381 / 0.397
+     - 1.261 / 1.303
+   * - ss_hot
+     - 0.151 / 0.136
+     - 0.083 / 0.215
+     - 0.180 / 0.290
+     - 1.053 / 1.147
+   * - ff_cold
+     - 0.160 / 0.181
+     - 0.367 / 0.300
+     - 0.610 / 0.369
+     - 1.534 / 1.381
+
+The "after" column is the network with the step-up at 14 pH, tuned above
+the LO, and the tail node raised from 0.245 to 0.288 V by scaling the
+replica and tail resistors alike, which keeps the tail current and takes
+0.035 V off the pair's Vce. The upper level's step-up is 2 pH shorter, which
+holds the upper level's phase against the lower within 3.3 degrees from
+ss_hot to ff_cold (8.4 degrees with equal inductors). A tail proportional
+to 1/R was not used, because the swing is not set by a resistor and a
+flatter tail would raise ff_cold, where the upper quad's Vcb is tightest.
+The step-up sets the tt swing at about 0.02 V per pH with almost no change
+at ss_hot, and was set last to 11 and 9 pH (section 1.33). With the LO off
+and a -39 dBm seed the quad bases settle to 19 mV peak to peak at ff_cold,
+so no oscillation grows.
+
+1.31 Nominal offset of the drawn core
+-------------------------------------
+
+With no mismatch the first drawing gave -5.8 mV (I) and -5.3 mV (Q) at tt
+and -8.9 mV at ff_cold. A core-alone deck with ideal LO and one capacitor
+added to the extracted netlist at a time gave the coefficients: about
+20 mV per femtofarad of p-to-n difference in the upper LO's coupling to a
+ce net, -24 mV/fF for the lower LO's, and -2.2 mV/fF for a cg net. The
+largest difference was 0.225 fF, from cei_n to lou_p and lou_n. The
+re-drawn core (layout/core.py) runs one LO net on each row's Metal4 track,
+with the ce columns in p n n p order, so that the two halves of a pair never
+run side by side. The ce lines and cg risers run past the end rows' LO
+tracks, grounded Metal3 and Metal5 lines shield the spine from column 0, and
+the transconductor's RF and emitter tracks run under the rows. The worst
+p-to-n difference is now 0.013 fF to a ce net and 0.030 fF to a cg net,
+and the nominal offset is -0.24 and +0.08 mV at tt and +0.57 and +0.74 mV
+at ff_cold (3.135 V, -40 C). The cost is wiring: each ce net carries 20.2 to
+22.8 fF and each cg net 29.5 fF, against 19 and 19.5 fF before, above the
+10 fF aimed for. A cg net with 12 or 16 instances across a 4 by 10 array
+cannot be shorter in this floorplan. The ce pole is 150 GHz and the cg pole
+89 GHz at tt (corepole bench), against 160 and 110 GHz.
+
+1.32 IF window of the mixer bench
+---------------------------------
+
+The mixer bench fits the IF over 130 LO periods (a third of the IF
+period) after 1.2 ns. benches/window.sp runs the same receiver to 8 ns and
+reads the IF in the mixer bench's window, in the agree bench's window (65
+periods ending at 2.034 ns) and over the whole IF period from 3 to 8 ns.
+On the core of the last release the short windows read the fast-corner
+imbalance 0.22 dB (ff_cold) and 0.39 dB (ff_hot) high, so the imbalance
+misses of the last release (1.13 and 1.29 dB) were 0.91 and 0.90 dB over a
+whole IF period. There vbu fell 5.5 mV after the LO started, with a time
+constant of about 1 ns, and the gain followed it. A drift term in the fit
+moved the phase error by about 3 degrees and was not used.
+On revision 2 with the 43 pH match, at ff_hot, the mixer window read the
+gains within 0.05 dB and the imbalance 0.06 dB low, but the phase error
+0.79 degrees high (5.63 against 4.84 degrees over the whole period). With
+vbl and vbu on 0.35 pF in place of 1.35 pF the readings moved by under
+0.01 degrees, so vbu no longer sets the error. A mixer bench run to
+5.2 ns met the check on the core of the last release, at 1.8 times the
+processor time, about 29 CPU-minutes more in CI, which the budget does not
+hold. The window stays as it is, and the check stays open on the pending
+list.
+
+1.33 LO swing at tt from the in-phase null
+------------------------------------------
+
+The tt swing was set last, from phase-bench sweeps of the whole receiver
+around the null (``signoff sim signoff/rusqa.toml phase --corner tt --at
+lo_phase=P``, three phases around the null and one at 90 degrees, the null
+from a parabola through the three). The table gives the I channel; Q is
+within 1.4 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step-up, lower / upper
+     - Swing a side at tt
+     - Null
+     - Gain at 90 degrees
+     - Rejection
+   * - 14 / 12 pH
+     - about 0.40 / 0.37 V
+     - -24.7 dB at 5.2 degrees
+     - 4.00 dB
+     - 28.7 dB
+   * - 11 / 9 pH
+     - 0.34 / 0.30 V (lower / upper)
+     - -21.9 dB at 8.7 degrees
+     - 4.34 dB
+     - 26.3 dB
+   * - 8 / 6 pH
+     - about 0.28 V
+     - -19.0 dB at 13.7 degrees
+     - 4.47 dB
+     - 23.5 dB
+
+11 and 9 pH is the least swing that holds 25 dB. The upper LO alignment
+went from 60 to 68.5 degrees to put that null at 0, and the inphase bench
+then reads 25.3 dB (``signoff sim signoff/rusqa.toml inphase --corner
+tt``), with 4.04 and 3.50 dB of quadrature gain on I and Q.
+
+1.34 Operating points that did not converge at the fast corners
+---------------------------------------------------------------
+
+On the revision 2 design the model and agree benches stopped at ff_hot on
+their .ac block run of the upper quad's transfer (singular matrix at an
+IF follower HBT's substrate node, after gmin and source stepping failed),
+so p1db and model_agreement had no value there, and the noise bench's
+operating point failed at ff_cold. A 1 Gohm shunt on every node (ngspice
+option rshunt) in the block runs' .ac decks lets them converge, and moves
+the upper transfer at tt by under 0.05 %. In the noise bench the same
+1 Gohm shunt mended ff_cold but failed at ss_cold in the clean-clone CI
+run, and 100 Mohm converges at all five corners and moves the estimate by
+under 0.005 dB (``ngspice`` on the CI run's noise decks with each value).

@@ -54,13 +54,13 @@ lo90.
 | lotrim0, lotrim1 | static input | LO-buffer bias code, tied to gnd or vdd |
 
 The core differs from the plan's port list by eight ports. cei_p, cei_n,
-ceq_p and ceq_n bring out the upper quads' common-emitter nodes, so that
-peaking inductors can be added outside the drawn core and so that the
-cepole block run can reach the node. In top/rusqa.sp they are left
-unconnected. cgi_p, cgi_n, cgq_p and cgq_n bring out the lower quads' cg
-nodes, and top/rusqa.sp tunes each pair at the RF with lumped inductors
-between its two halves, in series with a capacitor that blocks DC and the
-IF. The LO ports, like the RF ports, must be driven through a DC
+ceq_p and ceq_n bring out the upper quads' common-emitter nodes and cgi_p,
+cgi_n, cgq_p and cgq_n the lower quads' (the transconductor collectors),
+so that lumped inductors can be added outside the drawn core and block
+runs can reach the nodes. In top/rusqa.sp all eight are left unconnected.
+A tuned cg pair raised the gain at ss_hot by about 2 dB but took the
+in-phase rejection under its row (Rusqa design failures, section 1.29).
+The LO ports, like the RF ports, must be driven through a DC
 block, because the LO buffer's input attenuator returns to its bias node.
 
 The LO trim pins select the LO-buffer bias. The sixteen main units of each
@@ -376,7 +376,7 @@ without `--schematic`, and the capacitances from the core bench's post step.
 | Figure | Schematic | Extracted |
 |---|---|---|
 | ce node pole | 411 GHz | 150 GHz |
-| cg node pole, with the transconductor's alpha, no inductor | 117 GHz | 89 GHz |
+| cg node pole, with the transconductor's alpha | 117 GHz | 89 GHz |
 | wiring of each ce net | none | 20.2 to 22.8 fF |
 | wiring of each cg net | none | 29.5 to 29.6 fF |
 | wiring of each LO net | none | 20.3 to 21.0 fF, 0.2 (lower) and 2.0 fF (upper) to its partner |
@@ -387,7 +387,8 @@ without `--schematic`, and the capacitances from the core bench's post step.
 The ce and cg nets are above the 10 fF aim. Each joins 12 or 16 instances
 across the array, and the cg nets carry two tracks in every lower row and
 risers that run past the end rows, which the balance above needs. The cg
-pole is tuned out by the inductors outside the core.
+pole lies below the RF, and tuning it costs the in-phase null (Rusqa
+design failures, section 1.29).
 
 A first drawing with each quad in one row of sixteen HBTs carried 24 to
 27 fF on each ce net and 34 fF on each LO net and lost 5 dB of gain
@@ -420,8 +421,9 @@ quad bases and the RF through the match from 100 ohm differential at
 -40 dBm available. The deck sets each LO source's EMF so that the quad
 bases see the parameter swing a side, and the upper LO lags by 150 degrees.
 The IF followers and IF loads stay in place, and the gain is read at the
-load nodes against 4.47 mV. The table gives the I gain on the drawn core
-(`signoff sim signoff/rusqa.toml corealone --corner tt,ss_hot --at
+load nodes against 4.47 mV. The table gives the I gain on the drawn core of
+the release before this one, with its RF match (`signoff sim
+signoff/rusqa.toml corealone --corner tt,ss_hot --at
 swing=0.2,0.3,0.4,0.5`, 2026-12-20). Q agrees within 0.02 dB.
 
 | Swing a side (V) | 0.2 | 0.3 | 0.4 | 0.5 |
@@ -452,7 +454,9 @@ extracted input (44 pH series and a 5.2 um cmim shunt, `--at
 match_l=44e-12 --at match_w=5.2e-6`) the I gain at 0.4 V a side rises from
 3.59 to 5.10 dB at tt and from -2.96 to -1.74 dB at ss_hot, and at 0.2 V a
 side at ss_hot from -1.87 to -0.66 dB. The product's match in
-models/rfmatch.sp is unchanged.
+models/rfmatch.sp was then retuned on the receiver at every corner
+(Rusqa design failures, section 1.28), and the bench now takes the
+product's values.
 
 ### 7.2 IF window check
 
@@ -480,6 +484,39 @@ after 5.3 ns. A drift term in the fit halves the imbalance error but moves
 the phase error by about 3 degrees. A mixer bench run to 5.2 ns meets the
 check at both corners at 1.8 times the processor time. Over the whole IF
 period the imbalance is 0.91 and 0.90 dB, within the 1 dB row.
+
+On the revision 2 design with the 43 pH match of an intermediate step, at
+ff_hot, the mixer window read the gains within 0.05 dB and the imbalance
+0.06 dB low, but the phase error 0.79 degrees high (5.63 against 4.84
+degrees), and vbl and vbu on 0.35 pF in place of 1.35 pF moved it by under
+0.01 degrees. The check stays open as window_check on the pending list
+(Rusqa design failures, section 1.32). WINDOW_FINAL_README
+
+### 7.3 LO buffer with its real load
+
+benches/lobuf.sp (bench lobuf) drives both LO buffers of the receiver at
+0 dBm from 100 ohm differential through 1 pF DC blocks, with the upper
+level 90 degrees behind, loaded by the extracted core and with the RF
+coupler terminated in 50 ohm. It prints the fundamental a side at the
+buffer's bases, at its collectors and at the quad bases, read from 1.2 ns
+and from 0.51 ns, and the upper level's phase against the lower. The table
+gives the lower level on the network of the release before this one and on
+the network tuned above the LO with 14 pH step-up inductors (`signoff sim
+signoff/rusqa.toml lobuf --corner C`, each corner's own rails, 2026-12-20).
+
+| Corner | Network | Base drive (V) | Collector (V) | Quad bases (V) | Buffer pair's highest Vce (V) |
+|---|---|---|---|---|---|
+| tt | before | 0.150 | 0.202 | 0.381 | 1.261 |
+| ss_hot | before | 0.151 | 0.083 | 0.180 | 1.053 |
+| ff_cold | before | 0.160 | 0.367 | 0.610 | 1.534 |
+| tt | tuned above the LO | 0.157 | 0.308 | 0.397 | 1.303 |
+| ss_hot | tuned above the LO | 0.136 | 0.215 | 0.290 | 1.147 |
+| ff_cold | tuned above the LO | 0.181 | 0.300 | 0.369 | 1.381 |
+
+The product's step-up inductors were then shortened to 11 and 9 pH for the
+tt swing (section 3). The swing read from 0.51 ns agrees with the swing
+read from 1.2 ns within 0.3 %, so the offset bench's window sees a settled
+LO.
 
 ## 8. Crossed corners, band edges and trim code
 
