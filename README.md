@@ -79,85 +79,93 @@ Every row is run at the default code.
 
 Every row of signoff/rusqa.toml runs on the drawn core, extracted (C only)
 by signoff from build/layout/rusqa_core.gds, with the reference, LO buffers
-and followers as schematics. The extracted column below comes from the run
+and followers as schematics. The extracted figures below come from the run
 `signoff run signoff/rusqa.toml` made by .ci/run on a clean clone on
-2026-12-20. The schematic column comes from `make schematic`
-on the same design, whose schematic carries no estimated wire loads.
-Conditions are those of the specification: RF 156.2 GHz at -40 dBm
-available at each transconductor input, LO 78 GHz at 0 dBm per phase, IF
-200 MHz into 2 kohm and 0.2 pF. Gain is the peak differential IF voltage
-over 4.47 mV, ahead of the RF match.
+2026-12-20 (commit 48ecdf5). The schematic figures come from `make
+schematic` on the same design, whose schematic core carries no estimated
+wire loads. Conditions are those of the specification: RF 156.2 GHz at
+-40 dBm available at each transconductor input, LO 78 GHz at 0 dBm per
+phase, IF 200 MHz into 2 kohm and 0.2 pF. Gain is the peak differential IF
+voltage over 4.47 mV, the matched port voltage of -40 dBm from 100 ohm
+differential, ahead of the RF match.
 
 The table gives every row at every corner it names, on the drawn core.
 Status names the row's state in that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| I conversion gain (dB) | 3 at tt, 0 at every corner | 3.30 | 2.44 | -3.17 | 5.72 | 3.04 | unmet at ss_hot, pending |
-| Q conversion gain (dB) | 3 at tt, 0 at every corner | 3.57 | 2.88 | -2.67 | 6.85 | 4.33 | unmet at ss_hot, pending |
-| I/Q gain imbalance (dB) | at most 1 | 0.27 | 0.44 | 0.50 | 1.13 | 1.29 | unmet at ff_cold and ff_hot, pending |
-| I/Q phase error (degrees) | at most 5 | 1.62 | 3.12 | 1.66 | 4.48 | 4.31 | met |
-| in-phase rejection (dB) | at least 20, tt | 34.6 | | | | | met |
-| power (mW) | at most 200, tt | 92.9 | | | | | met |
-| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.331 | 1.281 | 1.319 | 1.529 | 1.422 | unmet at ff_cold, pending |
-| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.458 | 0.432 | | 0.481 | | met |
-| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.220 | -0.024 | | -0.530 | | unmet at ff_cold, pending |
-| IF offset, worst of 30 samples (mV) | at most 10, tt | 37.7 | | | | | unmet, pending |
-| bias settle error 2 us after the ramp (%) | at most 10 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
+| I conversion gain (dB) | 3 at tt, 0 at every corner | 3.62 | 1.61 | -2.62 | 6.63 | 4.69 | unmet at ss_hot, pending |
+| Q conversion gain (dB) | 3 at tt, 0 at every corner | 3.31 | 1.60 | -2.67 | 6.45 | 4.60 | unmet at ss_hot, pending |
+| I/Q gain imbalance (dB) | at most 1 | 0.31 | 0.01 | 0.05 | 0.18 | 0.09 | met |
+| I/Q phase error (degrees) | at most 5 | 0.56 | 3.12 | 4.71 | 4.62 | 3.89 | met |
+| in-phase rejection (dB) | at least 20, tt | 25.7 |  |  |  |  | met |
+| power (mW) | at most 200, tt | 95.3 |  |  |  |  | met |
+| highest Vce at 3.465 V and 1.365 V (V) | at most 1.5 | 1.343 | 1.355 | 1.273 | 1.358 | 1.306 | met |
+| upper-quad load drop at 3.135 V, -40 C (V) | at least 0.4 | 0.457 | 0.439 |  | 0.470 |  | met |
+| upper-quad lowest Vcb at 3.135 V, -40 C (V) | at least -0.3 | -0.112 | -0.077 |  | -0.128 |  | met |
+| IF offset, worst of 30 samples (mV) | at most 10, tt | 37.5 | | | | | unmet, pending |
+| bias settle error 2 us after the ramp (%) | at most 10 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 | reference loop gain margin (dB) | at least 6 | 10.18 | 9.99 | 10.23 | 10.14 | 10.35 | met |
-| input P1dB (dBm), model | at least -25 | -5.96 | -6.93 | -5.82 | -7.06 | -4.14 | met |
-| model agreement (dB) | at most 1 | 2.16 | 1.51 | 0.47 | 3.12 | 2.40 | unmet at four corners, pending |
-| DSB noise figure (dB), stretch, estimate | at most 22 | 4.38 | 4.17 | 5.99 | 3.20 | 4.85 | met, optimistic estimate |
+| input P1dB (dBm), model | at least -25 | -7.93 | -8.57 | -6.83 | -9.28 | -5.96 | met |
+| model agreement (dB) | at most 1 | 2.42 | 2.51 | 0.84 | 3.66 | 2.38 | unmet at four corners, pending |
+| DSB noise figure (dB), stretch, estimate | at most 22 | 4.31 | 4.12 | 5.90 | 3.14 | 4.75 | met, optimistic estimate |
 
 The mixer bench also prints figures that no row judges. They are given
-below at each corner's own rails, on the drawn core (the same run) and on
-the schematic (`make schematic`, 2026-12-20).
+below at each corner's own rails unless the figure names other
+conditions, from the same run.
 
-| Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| I / Q gain (dB) | schematic | 7.37 / 7.22 | 6.11 / 6.49 | 1.76 / 2.15 | 9.65 / 9.64 | 7.75 / 7.73 |
-| I/Q gain imbalance (dB) | schematic | 0.15 | 0.37 | 0.38 | 0.01 | 0.02 |
-| I/Q phase error (degrees) | schematic | 0.45 | 3.14 | 3.94 | 2.53 | 1.86 |
-| highest Vce (V) | schematic | 1.278 | 1.283 | 1.111 | 1.364 | 1.321 |
-| LO swing at the quad bases, lower / upper (V) | extracted | 0.39 / 0.38 | 0.20 / 0.20 | 0.17 / 0.18 | 0.63 / 0.65 | 0.63 / 0.64 |
-| LO swing at the quad bases, lower / upper (V) | schematic | 0.41 / 0.38 | 0.29 / 0.29 | 0.26 / 0.26 | 0.38 / 0.35 | 0.44 / 0.41 |
-| lower-quad lowest Vcb (V) | extracted | 0.005 | 0.011 | 0.117 | -0.059 | 0.005 |
-| lower-quad lowest Vcb (V) | schematic | -0.034 | -0.020 | 0.087 | -0.085 | -0.040 |
-| upper-quad lowest Vcb (V) | schematic | -0.041 | -0.107 | 0.098 | 0.027 | 0.101 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| LO swing at the quad bases, lower / upper (V) | 0.34 / 0.30 | 0.29 / 0.27 | 0.27 / 0.26 | 0.31 / 0.27 | 0.37 / 0.31 |
+| nominal IF offset, worse channel (mV) | 0.45 | 0.36 | 0.17 | 0.70 | 0.51 |
+| lower-quad lowest Vcb at 3.135 V, -40 C (V) | -0.037 | -0.021 |  | -0.044 |  |
+| upper-quad lowest Vcb, own rails (V) | 0.036 | -0.077 | 0.061 | 0.135 | 0.165 |
+| LO buffers' lowest Vcb at the top rails (V) | -0.231 | -0.183 | -0.148 | -0.199 | -0.254 |
+| power at own rails (mW) | 95.3 | 70.6 | 88.2 | 102.2 | 134.3 |
+| model gain I / Q (dB) | 5.98 / 5.68 | 4.19 / 4.14 | -1.75 / -1.82 | 9.89 / 9.98 | 6.86 / 6.85 |
+| agree bench's mixer gain I / Q (dB) | 3.65 / 3.26 | 1.68 / 1.68 | -2.60 / -2.56 | 6.58 / 6.33 | 4.68 / 4.48 |
+| noise: held-LO gain (dB) | 18.40 | 18.42 | 16.99 | 19.32 | 18.35 |
 
-The mixer bench also prints offset_nominal_mv, the magnitude of the DC term
-of its IF fit in the worse channel, with no mismatch drawn. On the drawn
-core it reads 5.77 mV at tt and 1.60 mV at ss_hot (`signoff sim
-signoff/rusqa.toml mixer`, each corner's own rails, 2026-12-20), and the
-window runs of section 7.2 read it in the same window as 8.91 mV at ff_cold
-and 8.09 mV at ff_hot. It is not judged.
+The noise estimate at ss_cold stopped on its operating point in that run.
+The figure given, 4.12 dB, comes from the same run folder's deck rerun with
+the bench's present 100 Mohm shunt (Rusqa design failures, section 1.34),
+as does the held-LO gain there. SCHEMATIC_TABLE
 
 signoff labels these runs "on the schematic" because the reference, LO
 buffers and followers are schematics; the core in them is the extracted
 one, as the run folders' netlists show.
 
-The LO swing at the quad bases, a side, runs from 0.17 V (ss_hot) to
-0.63 V (ff_cold) on the drawn core, against 0.39 V at tt, and the schematic
-spans 0.26 to 0.44 V. Holding it within 15 % over the corners needs an LO
-buffer whose gain at 78 GHz does not rest on fT (Rusqa design failures,
-section 1.11), and the spread sets the four unmet rows other than the
-offset: the gain at ss_hot, the Vce and Vcb at the fast corners and the I/Q
-imbalance at ff_hot. The offset comes from capacitive LO feedthrough in the
-quads (section 1.18). Every unmet row is on signoff/pending with its figure.
+The LO swing at the quad bases, a side, stays between 0.26 and 0.37 V over
+the corners. The step-up network between each LO buffer and the quad bases
+is tuned above the LO, so that the fast corners fall off its resonance and
+the slow ones move onto it (Rusqa design failures, section 1.30). The tt
+swing, 0.34 V on the lower level and 0.30 V on the upper, is the least that
+holds 25 dB of in-phase rejection (section 1.33). At ff_hot the lower level
+stands 9 % above tt, and at ss_hot both stay above 0.2 V. With the swing
+held, the highest Vce and both quads' Vcb keep their margins at the fast
+corners.
+
+Two rows stay unmet. The gain at ss_hot is lost in the core's RF path, at
+any LO swing (section 1.28): a transconductor current rising 0.2 %/K and an
+RF match retuned to the drawn core's input won about 1.5 dB there, and a
+tuned cg pair another 2 dB, which the in-phase row could not keep (section
+1.29). The offset comes from capacitive LO feedthrough in the quads
+(section 1.18); its analysis and three attempts are in doc/out_of_reach.
+The nominal offset with no mismatch, from the layout alone, is under 1 mV
+at every corner. Every unmet row is on signoff/pending with its figure.
 
 The DSB noise figure is an estimate from benches/noise.sp, because ngspice
-has no periodic noise analysis, and its figures come from `signoff sim` of
-the bench at each corner on the drawn core (2026-12-20). The quad bases are
-held by sources at fixed LO phases, 0.387 V a side (the mixer bench's swing
-at tt) at every corner, and at each phase a noise run at 200 MHz gives the
-IF noise density and the gain from the RF source EMF, with noiseless source
+has no periodic noise analysis. The quad bases are held by sources at fixed
+LO phases, 0.387 V a side at every corner (the tt swing of the release
+before this one), and at each phase a noise run at 200 MHz gives the IF
+noise density and the gain from the RF source EMF, with noiseless source
 resistors. The gain at the 2 f_LO sidebands is the mean of
 G exp(-j 2 theta) over the period, the added noise is the mean density, and
 the noise figure is 1 + mean(S) / (2 4kT R_s |g2|^2) with R_s = 100 ohm and
 T = 290 K. The period is sampled at 24 phases, 15 degrees apart and half a
 step off the LO crossings, and only the first quarter is simulated, because
 the symmetric core repeats it. The checks behind these choices were made at
-tt and are given below.
+tt on the release before this one and are given below.
 
 | Check | Result |
 |---|---|
@@ -165,36 +173,16 @@ tt and are given below.
 | 15-degree grid off the crossings, against 5-degree sweeps on and off them | 0.19 dB lower; the two 5-degree sweeps agree within 0.01 dB |
 | phase of the gain over the LO phases, AC runs at the five corners | moves less than 0.3 degrees, so only its magnitude is kept |
 
-The post step prints the figure for I and Q and the worse of the two, and
-noise.txt in the run folder holds the per-phase gains and densities.
-
-The table compares the estimate's own conversion gain, read against half
-the source EMF as the mixer bench reads it, with the mixer bench's gain. It
-also gives the noise figure that the same added noise would give if all of
-it were referred through the mixer bench's gain.
-
-| Corner | nf_dsb (dB) | Held-LO gain (dB) | Mixer gain I / Q (dB) | Added noise through the mixer's gain, I / Q (dB) |
-|---|---|---|---|---|
-| tt | 4.38 | 18.27 | 3.28 / 3.58 | 17.5 / 17.2 |
-| ss_cold | 4.17 | 18.39 | 2.43 / 2.87 | 18.1 / 17.7 |
-| ss_hot | 5.99 | 16.69 | -3.13 / -2.68 | 24.6 / 24.1 |
-| ff_cold | 3.20 | 19.32 | 5.74 / 6.70 | 14.1 / 13.2 |
-| ff_hot | 4.85 | 18.05 | 3.02 / 4.12 | 18.2 / 17.1 |
-
 The held-LO gain stands 14 to 20 dB over the mixer's, because the match,
 transconductor and quads are taken at 200 MHz, where neither the ce pole
-(160 GHz) nor the switching time at 78 GHz costs gain. The noise after the
+nor the switching time at 78 GHz costs gain. The noise after the
 transconductor is therefore referred through too much gain, so nf_dsb is
-optimistic. The last column reads the same noise pessimistically. Neither
-column counts the LO buffers' noise or the longer time that the quads spend
-balanced at 78 GHz, so neither is a bound.
-
-With the LO held, I and Q are the same circuit and agree within 0.001 dB.
-With the drawn core's own swing at the quad bases, 0.17 V at ss_hot and
-0.63 V at ff_cold, the estimate is 6.87 and 3.20 dB. The kit's rppd
-resistors make their thermal noise in ngspice: benches/rppdnoise.sp reads
-4kTR within 0.03 % for one load resistor at every corner, and a resistor
-with noisy=0 gives none.
+optimistic, and the datasheet gives it beside the same added noise referred
+through the mixer bench's gain, a pessimistic reading. Neither counts the
+LO buffers' noise or the longer time that the quads spend balanced at
+78 GHz, so neither is a bound. The kit's rppd resistors make their thermal
+noise in ngspice: benches/rppdnoise.sp reads 4kTR within 0.03 % for one
+load resistor at every corner, and a resistor with noisy=0 gives none.
 
 ### 3.1 Model
 
@@ -230,31 +218,30 @@ receiver opened at its inner nets (benches/blocks.py).
 
 The model's gains and the transistors' from the agree bench are given
 below, from the same CI run. The model stands above the transistors at
-every corner, by more where the LO swing at the quad bases is wide, because
-the static switching curves do not hold the quads' loss at 78 GHz (Rusqa
-design failures, section 1.25).
+every corner, by 2.4 to 3.7 dB except at ss_hot, because the static
+switching curves do not hold the quads' loss at 78 GHz and one pole and
+delay fitted at 78.2 GHz misplace the upper transfer at the other products
+(Rusqa design failures, section 1.25).
 
-| Corner | LO swing a side (V) | Model I / Q (dB) | Transistors I / Q (dB) | Error (dB) |
+| Corner | LO swing a side, lower (V) | Model I / Q (dB) | Transistors I / Q (dB) | Error (dB) |
 |---|---|---|---|---|
-| tt | 0.39 | 5.45 / 5.75 | 3.30 / 3.59 | 2.16 |
-| ss_cold | 0.20 | 4.07 / 4.45 | 2.55 / 2.95 | 1.51 |
-| ss_hot | 0.17 | -2.60 / -2.18 | -3.07 / -2.56 | 0.47 |
-| ff_cold | 0.63 | 8.76 / 9.87 | 5.64 / 6.78 | 3.12 |
-| ff_hot | 0.63 | 5.52 / 6.59 | 3.12 / 4.51 | 2.40 |
+| tt | 0.34 | 5.98 / 5.68 | 3.65 / 3.26 | 2.42 |
+| ss_cold | 0.29 | 4.19 / 4.14 | 1.68 / 1.68 | 2.51 |
+| ss_hot | 0.27 | -1.75 / -1.82 | -2.60 / -2.56 | 0.84 |
+| ff_cold | 0.31 | 9.89 / 9.98 | 6.58 / 6.33 | 3.66 |
+| ff_hot | 0.37 | 6.86 / 6.85 | 4.68 / 4.48 | 2.38 |
 
-The model's gain against LO phase is also misplaced: at tt it peaks at 75
-degrees and nulls at 160 and 340 degrees only 9.5 dB down, where the
-transistors null at -0.9 degrees and peak near 90 (section 1.25, pending as
-model_phase_shape). `make rfsweep` exits 1 because the gain row of tt
-misses at 162 GHz (2.49 dB), though its tables are complete.
+The model's gain against LO phase was found misplaced on the release
+before this one (section 1.25, pending as model_phase_shape) and was not
+compared again on this design. RFSWEEP_README
 
-The model's P1dB, -4.1 to -7.1 dBm, is set by the transconductor's
-compression; the output curve at the IF port stays linear past 0.6 V. The
-planted fault follower_bias_open (the I followers' bias on a misspelt net)
-must fail p1db at every corner: the block runs see an output that cannot
-swing, and the model, which holds an output beyond its swept curve at the
-curve's end, reads -40 dBm, compressed already at the start of its power
-sweep (section 1.26).
+The model's P1dB, -5.96 to -9.28 dBm over the corners, is set by the
+transconductor's compression; the output curve at the IF port stays linear
+past 0.6 V. The planted fault follower_bias_open (the I followers' bias on
+a misspelt net) must fail p1db at every corner: the block runs see an
+output that cannot swing, and the model, which holds an output beyond its
+swept curve at the curve's end, reads -40 dBm, compressed already at the
+start of its power sweep (section 1.26). It does so in the same CI run.
 
 The rows of the drawn core alone, from `signoff run signoff/rusqa_core.toml`
 in the same CI run, are given below.
@@ -262,8 +249,8 @@ in the same CI run, are given below.
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
-| LVS | 102 devices and 20 ports match |
-| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4315 V at ss_cold, the lowest of the three, at least 0.4 V |
+| LVS | 102 devices and 24 ports match |
+| core_load_drop at tt, ss_cold, ff_cold (3.135 V, -40 C) | 0.4327 V at ss_cold, the lowest of the three, at least 0.4 V |
 | planted fault lo_crossed (upper LO pair crossed) | caught by lvs |
 
 The planted fault startup_open (the start-up kick left open) fails the
@@ -520,94 +507,51 @@ LO.
 
 ## 8. Crossed corners, band edges and trim code
 
-`make crossings` ran the mixer, startup and refloop benches on the drawn
-core at six corners that the specification's ranges allow beyond the
-locked five (benches/crossings.toml, `signoff sim`, 2026-12-20), each with
-the rows' own conditions (top rails for vce_max, 3.135 V and -40 C for the
-headroom rows). The table gives the figures at each crossing's own
-conditions.
+`make crossings` (the mixer, startup and refloop benches at six crossed
+corners of benches/crossings.toml) and `make bandedges` (the mixer bench at
+76 and 80 GHz LO at every corner) were run on the release before this one
+and have not been run on this design. Both stand on the pending list as
+crossings and band_edges. On that release the misses of the crossed
+corners and band edges were those of the locked corners, most of them set
+by the LO swing's spread that this design removes, and the refloop fixture
+that stopped at a fast process, slow passives and 125 C now gives a
+10.57 dB margin there (`signoff sim benches/crossings.toml refloop`,
+2026-12-20).
 
-| Crossing | Process, passives | Rails, temperature | Gain I / Q (dB) | Imbalance (dB) | Highest Vce (V) | Upper-quad Vcb at 3.135 V, -40 C (V) |
-|---|---|---|---|---|---|---|
-| slow, fast passives, hot | ss, res and cap bcs | 3.135 V, 125 C | -2.80 / -1.92 | 0.87 | 1.073 | -0.078 |
-| slow, fast passives, cold | ss, res and cap bcs | 3.135 V, -40 C | 2.16 / 3.08 | 0.92 | 1.290 | -0.078 |
-| fast, slow passives, cold | ff, res and cap wcs | 3.465 V, -40 C | 6.42 / 6.68 | 0.26 | 1.461 | -0.429 |
-| fast, slow passives, hot | ff, res and cap wcs | 3.465 V, 125 C | 3.51 / 3.97 | 0.45 | 1.363 | -0.429 |
-| fast, hot, low rails | ff, bcs | 3.135 V, 125 C | 3.17 / 4.21 | 1.04 | 1.268 | -0.509 |
-| slow, cold, top rails | ss, wcs | 3.465 V, -40 C | 2.60 / 3.04 | 0.44 | 1.281 | -0.024 |
-
-The startup settle error stays under 0.001 % at every crossing, and the
-reference's loop gain margin at or above 9.7 dB at every one. At the fast
-process with slow passives and 125 C the refloop bench first stopped on a
-singular-matrix warning in its own fixture, because the .ac run's operating
-point started the LO-bias stand-ins' emitters at 0 V. With nodesets on
-them it reads 10.57 dB there (`signoff sim benches/crossings.toml refloop
---corner x_fast_slowpass_hot`, 2026-12-20) and 10.18 dB at tt, as before. The misses are those of the
-locked corners and have the same cause, the LO swing's spread: the gain
-with a slow process at 125 C, the I/Q imbalance at the fast corners and the
-upper-quad Vcb with a fast process at 3.135 V and -40 C. They stand on
-signoff/pending as the rows crossing_slow_hot, crossing_fast_hot_low and
-crossing_fast_slowpass. The locked corners are unchanged.
-
-`make bandedges` ran the mixer bench at 76 and 80 GHz LO (RF at 152.2 and
-160.2 GHz) at every corner on the drawn core (`signoff sim`, 2026-12-20).
-Gain and the highest Vce at the top rails are given below, at each
-corner's own rails for the gain.
-
-| Corner | Gain I / Q at 76 GHz (dB) | Gain I / Q at 80 GHz (dB) | Highest Vce at 3.465 V, 1.365 V, 76 / 80 GHz (V) |
-|---|---|---|---|
-| tt | 3.32 / 3.78 | 2.87 / 3.33 | 1.373 / 1.284 |
-| ss_cold | 3.29 / 3.34 | 0.98 / 2.09 | 1.299 / 1.297 |
-| ss_hot | -2.00 / -1.92 | -4.85 / -3.78 | 1.302 / 1.335 |
-| ff_cold | 5.94 / 7.26 | 5.47 / 6.14 | 1.507 / 1.510 |
-| ff_hot | 3.11 / 4.52 | 2.97 / 3.82 | 1.412 / 1.382 |
-
-The band edges miss where 78 GHz misses (gain at ss_hot, Vce at ff_cold),
-and the I gain at tt falls to 2.87 dB at 80 GHz, under the 3 dB that the
-specification asks at 78 GHz. These stand on signoff/pending as band_edges.
-
-`make trimcode` ran vce_max and vcb_upper at the highest-current LO trim
-code (both pins on vdd) on the drawn core (2026-12-20). The highest Vce at
-the top rails is 1.322, 1.281, 1.316, 1.533 and 1.403 V at tt, ss_cold,
-ss_hot, ff_cold and ff_hot, and the upper-quad Vcb at 3.135 V and -40 C is
--0.245, -0.038 and -0.552 V at tt, ss_cold and ff_cold. The code moves the
-default code's figures by a few millivolts at ff_cold (1.529 V, -0.514 V)
-and misses where the default code misses. This stands on signoff/pending
-as trim_code_stress.
+TRIMCODE_README
 
 ## 9. Run time
 
-The table gives the processor time of each bench, measured with
-/usr/bin/time around `signoff sim` of one run at tt with `-j 1`, on this
-8-core machine with other runs beside it, and the number of runs that CI
-makes of it.
+The whole .ci/run on a clean clone (`CI=true HOME=$(mktemp -d)
+/usr/bin/time bash .ci/run`) on commit 48ecdf5 exited 0 in 24.5 minutes of
+wall time and took 133.7 CPU-minutes (7971 s user and 52 s system) on this
+8-core machine on 2026-12-20, with the session's other runs stopped. That
+is beyond the 100 CPU-minutes that CI allows, and it stands on
+signoff/pending as ci_time. The table gives each bench's share of that
+run, from the times of the files in each run folder, which for these
+single-threaded runs, eight at a time on eight cores, stand close to their
+processor time.
 
-| Bench | One run (CPU-s) | Runs in CI | CI share (CPU-min) |
+| Bench | Runs in CI | Each (s) | Share (min) |
 |---|---|---|---|
-| mixer, 2.87 ns, extracted core | 176 | 13 | 38 |
-| inphase, two runs of 4.17 ns | 449 | 1 | 7.5 |
-| offset, 0.8 ns a sample | 51 | 30 | 25 |
-| startup, 3 us, LO off | 24 | 10 (5, and 5 for the fault) | 4 |
-| refloop | 7.5 | 5 | 0.6 |
-| model, block runs and the model | 54 | 10 (5, and 5 for the fault) | 9 |
-| agree, block runs, the model and a 2.03 ns mixer | 180 | 5 | 15 |
-| noise, 12 noise runs with the LO held, extracted core | 18 (17 to 32 over the corners) | 5 | 2 |
-| core, drawn core alone | 122 at 3.47 ns, not measured again at 2.87 ns | 5 | at most 10 |
-| DRC (make layout) | 35 | 1 | 0.6 |
-| model build in Verilator | 19 | 1, and 1 in the tests | 0.6 |
+| mixer, 2.87 ns, extracted core | 13 | 222 | 48.1 |
+| offset, 0.8 ns a sample | 30 | 63 | 31.6 |
+| agree, block runs, the model and a 2.03 ns mixer | 5 | 272 | 22.7 |
+| model, block runs and the model | 5 | 124 | 10.4 |
+| inphase, two runs of 4.17 ns | 1 | 549 | 9.2 |
+| core, drawn core alone (rusqa_core.toml) | 3 | 135 | 6.7 |
+| noise, 12 noise runs with the LO held | 5 | 63 | 5.3 |
+| fault follower_bias_open, the model at every corner | 1 | 148 | 2.5 |
+| startup, 3 us, LO off | 5 | 26 | 2.2 |
+| refloop | 5 | 9 | 0.7 |
+| fault startup_open | 1 | 36 | 0.6 |
 
-The whole .ci/run on a clean clone (`time CI=true HOME=$(mktemp -d) bash
-.ci/run`) with the model benches took 32.1 minutes of wall time and 173.5
-CPU-minutes (user and system) on this 8-core machine on 2026-12-20, with
-nothing else running; the run before it, with the last phase sweeps
-finishing beside it for five minutes, took 39.4 and 176.8. A last run on
-the final commit, with nothing else running, exited 0 in 32.3 minutes and
-174.9 CPU-minutes, with the same verdicts. The figures of section 3 come
-from these runs and are the same in all three. That is beyond the
-100 CPU-minutes that CI allows, and it stands on signoff/pending as
-ci_time. Measured one at a time, the benches of the table add up to about
-115 CPU-minutes; signoff runs them eight at a time, and each run then takes
-more processor time. The run before the model benches took 82.0
-CPU-minutes under the same conditions. The benches were cut from 346
-CPU-minutes by shorter settling, a fitted third of the IF period and
-trapezoidal integration (Rusqa design failures, sections 1.15 and 1.27).
+The mixer, offset and agree benches are most of it. The budget was missed
+before this revision too: the release before it took 173.5 CPU-minutes in
+the clean-clone run recorded then, and 94.1 in the third design review's
+run of the same commit, and this revision adds the core bench's
+swing-setting runs. The benches were cut from 346 CPU-minutes
+by shorter settling, a fitted third of the IF period and trapezoidal
+integration (Rusqa design failures, sections 1.15 and 1.27), and a further
+cut would shorten the mixer bench, which the window check of section 7.2
+already finds too short at ff_hot.
