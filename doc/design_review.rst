@@ -334,7 +334,10 @@ pending list.
        against 4.84 degrees), and a faster vbu did not change it. A drift
        term moves the phase error by 3 degrees. A mixer bench run to 5.2 ns
        meets the check at 1.8 times the processor time, which the CI budget
-       does not hold, so the window is not mended (section 1.32).
+       does not hold, so the window is not mended (section 1.32). On the
+       committed design the phase error reads 0.61 and 0.86 degrees high at
+       ff_cold and ff_hot, the imbalance within 0.07 dB, and the gains
+       within 0.04 dB.
      - open: window bench at ff_cold and ff_hot; rows iq_gain_imbalance,
        iq_phase_error
    * - T9

@@ -1066,8 +1066,13 @@ vbl and vbu on 0.35 pF in place of 1.35 pF the readings moved by under
 0.01 degrees, so vbu no longer sets the error. A mixer bench run to
 5.2 ns met the check on the core of the last release, at 1.8 times the
 processor time, about 29 CPU-minutes more in CI, which the budget does not
-hold. The window stays as it is, and the check stays open on the pending
-list.
+hold. On the committed design the mixer window reads the gains within
+0.04 dB of the whole period at ff_cold and ff_hot, the imbalance 0.07 dB
+high and 0.03 dB low, and the phase error 0.61 and 0.86 degrees high (4.62
+against 4.02 and 3.89 against 3.03 degrees), so it errs on the safe side
+of the phase-error row (``signoff sim signoff/rusqa.toml window --corner
+C`` at each corner's own rails). The window stays as it is, and the check
+stays open on the pending list.
 
 1.33 LO swing at tt from the in-phase null
 ------------------------------------------

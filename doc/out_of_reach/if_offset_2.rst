@@ -8,9 +8,9 @@ IF offset, attempt 2: the least swing
 The LO step-up inductors were shortened from 11 and 9 pH to 8 and 6 pH
 (lower and upper level), and the upper LO alignment moved from 68.5 to
 73.5 degrees to keep the in-phase null at 0 degrees. The swing at the quad
-bases at tt falls from 0.34 and 0.30 V a side (lower and upper) to
-SWING2, the least that the phase-bench sweeps allow before the in-phase
-rejection drops under 25 dB (23.5 dB at this swing). Everything else is the
+bases at tt falls from 0.34 and 0.30 V a side (lower and upper) to about
+0.28 V (lobuf bench at 8 pH), one step below the least swing that holds
+25 dB of in-phase rejection (23.5 dB at this swing, 20 dB asked). Everything else is the
 design of attempt 1, with the RF match at 43 pH, an intermediate value that
 does not reach the quad bases.
 

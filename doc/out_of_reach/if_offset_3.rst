@@ -19,12 +19,14 @@ so both sides of the comparison below run the schematic core.
 
 ``signoff sim signoff/rusqa.toml offset --schematic --corner tt --samples
 8`` on the copy with two-instance switches and on the design with four,
-seeds 1 to 8, 2026-12-20.
+seeds 1 to 8, 2026-12-20. Sample 8 of the four-instance run stopped on the
+bench's time-out while the machine was held for the CI run, so the table
+compares seeds 1 to 7.
 
 3. Result
 =========
 
-The table gives both runs on the same seeds.
+The table gives both runs on seeds 1 to 7.
 
 .. list-table::
    :header-rows: 1
@@ -34,21 +36,22 @@ The table gives both runs on the same seeds.
      - rms, I
      - rms, Q
    * - four instances a switch
-     - FOUR_W
-     - FOUR_I
-     - FOUR_Q
+     - 38.2 mV
+     - 16.6 mV
+     - 11.2 mV
    * - two instances a switch
      - 23.3 mV
-     - 10.6 mV
-     - 13.3 mV
+     - 11.0 mV
+     - 14.3 mV
 
 4. Analysis
 ===========
 
 Two instances lower the capacitive term, as its square-root dependence on
 the instance count predicts, but the switching-point term rises from about
-2.2 to 4.5 mV rms a switch, and the eight draws stay near the four-instance
-spread. A single instance would take the switching-point term alone to
+2.2 to 4.5 mV rms a switch. Over seven seeds the I channel fell from 16.6
+to 11.0 mV rms and the Q channel rose from 11.2 to 14.3 mV, about 10 % less
+over both, far from the factor of three or more that the row needs. A single instance would take the switching-point term alone to
 10 mV rms, past the row by itself. Two-instance switches also raise each
 switch's Vbe by about 34 mV at 2.2 mA and -40 C, which closes the vbu
 window at 3.135 V, and double its base resistance, which costs about 12 %

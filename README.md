@@ -129,7 +129,23 @@ conditions, from the same run.
 The noise estimate at ss_cold stopped on its operating point in that run.
 The figure given, 4.12 dB, comes from the same run folder's deck rerun with
 the bench's present 100 Mohm shunt (Rusqa design failures, section 1.34),
-as does the held-LO gain there. SCHEMATIC_TABLE
+as does the held-LO gain there. 
+
+The table below gives the same receiver with the schematic core, which
+carries no wire loads, at each corner's own rails (`signoff sim` of the
+copy that `make schematic` makes, one run a corner, 2026-12-20). The RF
+match and the LO alignment are set for the drawn core, so the schematic
+core is off its match: its gain stands 1.0 to 2.3 dB above the drawn
+core's, and its phase error reaches 9.6 degrees at the slow corners.
+
+| Figure, schematic core | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| I / Q gain (dB) | 4.88 / 4.33 | 2.89 / 2.98 | -0.36 / -0.42 | 7.68 / 6.69 | 6.45 / 5.44 |
+| I/Q gain imbalance (dB) | 0.55 | 0.09 | 0.07 | 0.99 | 1.01 |
+| I/Q phase error (degrees) | 2.96 | 9.36 | 9.56 | 2.34 | 0.61 |
+| highest Vce (V) | 1.222 | 1.283 | 1.105 | 1.358 | 1.247 |
+| LO swing at the quad bases, lower / upper (V) | 0.25 / 0.22 | 0.22 / 0.20 | 0.22 / 0.20 | 0.23 / 0.20 | 0.28 / 0.24 |
+| upper-quad lowest Vcb (V) | 0.121 | -0.004 | 0.122 | 0.209 | 0.251 |
 
 signoff labels these runs "on the schematic" because the reference, LO
 buffers and followers are schematics; the core in them is the extracted
@@ -477,7 +493,14 @@ ff_hot, the mixer window read the gains within 0.05 dB and the imbalance
 0.06 dB low, but the phase error 0.79 degrees high (5.63 against 4.84
 degrees), and vbl and vbu on 0.35 pF in place of 1.35 pF moved it by under
 0.01 degrees. The check stays open as window_check on the pending list
-(Rusqa design failures, section 1.32). WINDOW_FINAL_README
+(Rusqa design failures, section 1.32). On the committed design (`signoff sim signoff/rusqa.toml window --corner C`
+at each fast corner's own rails, 2026-12-20) the mixer window reads the
+gains within 0.04 dB of the whole IF period, the imbalance 0.07 dB high at
+ff_cold and 0.03 dB low at ff_hot, and the phase error 0.61 and 0.86
+degrees high (4.62 against 4.02 degrees at ff_cold, 3.89 against 3.03 at
+ff_hot). Over the whole period the imbalance is 0.10 and 0.12 dB, so the
+short window reads the phase error pessimistically and both rows hold
+either way.
 
 ### 7.3 LO buffer with its real load
 
