@@ -249,7 +249,13 @@ delay fitted at 78.2 GHz misplace the upper transfer at the other products
 
 The model's gain against LO phase was found misplaced on the release
 before this one (section 1.25, pending as model_phase_shape) and was not
-compared again on this design. RFSWEEP_README
+compared again on this design. `make rfsweep` (the
+mixer bench at tt with the LO tuned so that the RF spans 150 to 162 GHz,
+2026-12-20) exits 1 because the tt gain row misses at the top of the band:
+the I gain is 4.48, 4.16, 3.62, 2.95 and 2.00 dB at 150.0, 153.0, 156.2,
+159.0 and 162.0 GHz RF, Q within 0.35 dB of it. The tables are complete.
+The RF match is centred at 156.2 GHz, and the gain at the band edges
+stands on the pending list as band_edges.
 
 The model's P1dB, -5.96 to -9.28 dBm over the corners, is set by the
 transconductor's compression; the output curve at the IF port stays linear
@@ -275,11 +281,13 @@ p1db (section 3.1).
 
 The figure below, from `make phase` at tt on the drawn core (extracted,
 doc/phase_tt.csv, 2026-12-20), shows the conversion gain against the phase
-by which the upper LO lags the lower one. The null falls at -0.92 degrees
-(-37.2 dB of I gain at 0 degrees) and the gain at 90 degrees is 3.41 dB on I
-and 3.68 dB on Q. The phase bench drives lo0 and lo90 from two sources in
-place of the LO coupler, and its gain at 90 degrees stands about 0.1 dB
-above the mixer bench's.
+by which the upper LO lags the lower one. The fine sweep puts the null at
+-3.1 degrees (-22.5 dB of I gain at 0 degrees and -23.0 dB at -2 degrees),
+so `make phase` exits 1 on its 2-degree check, and the gain at 90 degrees
+is 3.80 dB on I and 3.41 dB on Q. The curve peaks at 90 and 270 degrees
+and nulls at 0 and 180. The phase bench drives lo0 and lo90 from two
+sources in place of the LO coupler. The null's place at ss_hot and
+ff_cold was not swept on this design.
 
 ![Conversion gain against LO phase](doc/phase_tt.png)
 
@@ -541,7 +549,12 @@ that stopped at a fast process, slow passives and 125 C now gives a
 10.57 dB margin there (`signoff sim benches/crossings.toml refloop`,
 2026-12-20).
 
-TRIMCODE_README
+`make trimcode` ran the mixer bench at the highest-current LO trim code
+(both pins on vdd) on this design (2026-12-20). The highest Vce at the top
+rails is 1.334, 1.347, 1.255, 1.358 and 1.287 V at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, and the upper quad's lowest Vcb at 3.135 V and -40 C is
+-0.130, -0.095 and -0.146 V at tt, ss_cold and ff_cold, within the
+-0.25 V aimed for.
 
 ## 9. Run time
 
