@@ -18,7 +18,7 @@ xmq    rfq_p rfq_n gmq_p gmq_n gnd rfmatch
 
 * LO alignment
 * The current that reaches the upper quads lags their own switching by about
-* 50 degrees at 78 GHz. The upper LO is delayed by that and by the lead of
+* 50 degrees at 78 GHz. The upper LO is delayed by that and by the phase advance of
 * its shorter step-up inductor, so that the in-phase null sits at 0 degrees
 * at tt with the swing of the in-phase runs.
 xalign lo90_p lo90_n loa_p loa_n gnd loalign theta=68.5
