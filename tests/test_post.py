@@ -57,15 +57,20 @@ def mixer_traces(swap=False, offsets=(0.0, 0.0)):
                              3.3 * flat, 1.3 * flat] + (drops[::-1] if swap else drops)
 
 
+def assert_channel_gains(figures, swap):
+    """The strong channel reads 6 dB and the weak one 0 dB, whichever carries which."""
+    strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
+    assert figures[strong] == pytest.approx(6.0206, abs=0.01)
+    assert figures[weak] == pytest.approx(0.0, abs=0.01)
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_mixer_known_answers(tmp_path, swap):
     time, traces = mixer_traces(swap)
     write_columns(tmp_path / "mixer.txt", time, traces)
     write_log(tmp_path, "lo_hz = 7.8e+10\npin_dbm = -40\n")
     figures = post.mixer(tmp_path)
-    strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
-    assert figures[strong] == pytest.approx(6.0206, abs=0.01)
-    assert figures[weak] == pytest.approx(0.0, abs=0.01)
+    assert_channel_gains(figures, swap)
     assert figures["gain_imbalance_db"] == pytest.approx(6.0206, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(3.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(79.0, rel=1e-6)
@@ -326,9 +331,7 @@ def test_corealone_known_answers(tmp_path, swap):
     write_columns(tmp_path / "corealone.txt", time, traces)
     write_log(tmp_path, "lo_hz = 7.8e+10\n")
     figures = post.corealone(tmp_path)
-    strong, weak = ("cg_q_db", "cg_i_db") if swap else ("cg_i_db", "cg_q_db")
-    assert figures[strong] == pytest.approx(6.0206, abs=0.01)
-    assert figures[weak] == pytest.approx(0.0, abs=0.01)
+    assert_channel_gains(figures, swap)
     assert figures["lo_swing_lower_v"] == pytest.approx(0.4, rel=1e-3)
     assert figures["lo_swing_upper_v"] == pytest.approx(0.38, rel=1e-3)
 
